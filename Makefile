@@ -1,0 +1,40 @@
+# frost-warden
+
+PYTHON ?= python3
+VENV := build/venv
+STAMP := $(VENV)/.installed
+CONFIG := signoff/frost_warden.toml
+CORNER ?= tt_27C_0v60
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all setup check demo signoff sim clean
+
+all: check
+
+# install the Python packages of the measurement code
+$(STAMP):
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir numpy scipy pytest
+	touch $@
+
+setup: $(STAMP)
+
+# measurement code tests
+check: $(STAMP)
+	$(VENV)/bin/python -m pytest -q tests
+
+# trip and function benches at one corner
+demo: $(STAMP)
+	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim $(CONFIG) trip --corner $(CORNER)
+
+# one bench at one corner, as BENCH=name
+sim: $(STAMP)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole sign-off run
+signoff: $(STAMP)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+"""Bench measurements"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NODE_MIN = -0.1
+NODE_MAX = 1.9
+VB_MIN = 0.1
+LEVEL_MARGIN = 0.1
+
+LOW, HIGH, EDGE, FREE = 0.0, 1.0, 0.5, 0.25
+MARK_TOLERANCE = 0.01
+
+
+class MeasureError(Exception):
+    """A record that can't give a figure."""
+
+
+class Plot:
+    def __init__(self, name, vectors, kinds, complex_values):
+        self.name = name
+        self.vectors = vectors
+        self.kinds = kinds
+        self.complex = complex_values
+
+    def __getitem__(self, name):
+        key = name.lower()
+        if key not in self.vectors:
+            raise MeasureError(f"{self.name}: no vector {name}")
+        return self.vectors[key]
+
+    def __contains__(self, name):
+        return name.lower() in self.vectors
+
+    def voltages(self):
+        return {name: values for name, values in self.vectors.items() if self.kinds[name] == "voltage"}
+
+
+def _vector_name(word):
+    word = word.lower()
+    if word.startswith("v(") and word.endswith(")"):
+        return word[2:-1]
+    return word
+
+
+def read_raw(path):
+    """Every plot of an ngspice ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    plots, index = [], 0
+    while index < len(lines):
+        if not lines[index].startswith("Title:"):
+            if lines[index].strip():
+                raise MeasureError(f"{path}:{index + 1}: unexpected line {lines[index][:60]!r}")
+            index += 1
+            continue
+        header = {}
+        while index < len(lines) and not lines[index].startswith(("Variables:", "Binary:", "Values:")):
+            key, _, value = lines[index].partition(":")
+            header[key.strip()] = value.strip()
+            index += 1
+        try:
+            count = int(header["No. Variables"])
+            points = int(header["No. Points"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path}: header without variable or point count") from None
+        if index >= len(lines) or not lines[index].startswith("Variables:"):
+            raise MeasureError(f"{path}: no variable list")
+        names, kinds = [], []
+        for offset in range(1, count + 1):
+            words = lines[index + offset].split()
+            if len(words) < 3 or words[0] != str(offset - 1):
+                raise MeasureError(f"{path}:{index + offset + 1}: garbled variable line")
+            names.append(_vector_name(words[1]))
+            kinds.append(words[2])
+        index += count + 1
+        if index >= len(lines) or not lines[index].startswith("Values:"):
+            raise MeasureError(f"{path}: only ASCII raw files are read")
+        index += 1
+        complex_values = "complex" in header.get("Flags", "")
+        table = np.zeros((points, count), dtype=complex if complex_values else float)
+        for point in range(points):
+            for variable in range(count):
+                while variable == 0 and index < len(lines) and not lines[index].strip():
+                    index += 1
+                if index >= len(lines):
+                    raise MeasureError(f"{path}: cut short in point {point}")
+                words = lines[index].split()
+                if variable == 0:
+                    if len(words) != 2 or words[0] != str(point):
+                        raise MeasureError(f"{path}:{index + 1}: garbled point line")
+                    words = words[1:]
+                if len(words) != 1:
+                    raise MeasureError(f"{path}:{index + 1}: garbled value line")
+                try:
+                    if complex_values:
+                        real, imaginary = words[0].split(",")
+                        table[point, variable] = complex(float(real), float(imaginary))
+                    else:
+                        table[point, variable] = float(words[0])
+                except ValueError:
+                    raise MeasureError(f"{path}:{index + 1}: unreadable number {words[0]!r}") from None
+                index += 1
+        if not np.all(np.isfinite(table)):
+            raise MeasureError(f"{path}: a value is not finite")
+        plots.append(Plot(header.get("Plotname", "plot"), dict(zip(names, table.T)), dict(zip(names, kinds)), complex_values))
+    if not plots:
+        raise MeasureError(f"{path}: no plot")
+    return plots
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    above = values > level
+    if edge == "rise":
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = values[steps], values[steps + 1]
+    share = (level - before) / (after - before)
+    return time[steps] + share * (time[steps + 1] - time[steps])
+
+
+def value_at(time, values, when):
+    return float(np.interp(when, time, values))
+
+
+def time_mean(time, values, mask):
+    """Time-weighted mean of values over the samples that mask selects, which must be one span."""
+    chosen = np.nonzero(mask)[0]
+    if len(chosen) < 2:
+        raise MeasureError("a window holds fewer than two points")
+    if np.any(np.diff(chosen) != 1):
+        raise MeasureError("a window is not one span")
+    span = slice(chosen[0], chosen[-1] + 1)
+    duration = time[span][-1] - time[span][0]
+    if duration <= 0:
+        raise MeasureError("a window has no duration")
+    return float(np.trapezoid(values[span], time[span]) / duration)
+
+
+def marked(marker, value):
+    return np.abs(marker - value) < MARK_TOLERANCE
+
+
+def spans(mask):
+    """(first, last) index pairs of each run of True."""
+    edges = np.diff(np.concatenate(([0], mask.astype(int), [0])))
+    return list(zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1))
+
+
+def node_problems(plot, skip=("mark_",)):
+    """Nodes that leave the physical range anywhere in the record."""
+    problems = []
+    for name, values in plot.voltages().items():
+        if name.startswith(skip) or plot.complex:
+            continue
+        low, high = float(np.min(values)), float(np.max(values))
+        if low < NODE_MIN or high > NODE_MAX:
+            problems.append(f"node {name} spans {low:.3g} to {high:.3g} V")
+    return problems
+
+
+def bias_problems(plot, vb="ibias", expect="mark_expect"):
+    """Settled phases in which the bias node sits below its limit."""
+    steady = marked(plot[expect], LOW) | marked(plot[expect], HIGH)
+    if not np.any(steady):
+        raise MeasureError("the record has no phase with an expected output level")
+    weak = steady & (plot[vb] < VB_MIN)
+    if np.any(weak):
+        return [f"{vb} below {VB_MIN} V at {plot['time'][np.argmax(weak)]:.6g} s"]
+    return []
+
+
+def output_problems(plot, uv="uv", vdd="vdd", expect="mark_expect"):
+    """Output levels against the expected ones, and the count of edges where one is due."""
+    time, marker, supply, output = plot["time"], plot[expect], plot[vdd], plot[uv]
+    problems = []
+    wrong_low = marked(marker, LOW) & (output > LEVEL_MARGIN * supply)
+    wrong_high = marked(marker, HIGH) & (output < (1 - LEVEL_MARGIN) * supply)
+    for wrong, level in ((wrong_low, "low"), (wrong_high, "high")):
+        if np.any(wrong):
+            problems.append(f"{uv} not {level} at {time[np.argmax(wrong)]:.6g} s")
+    for first, last in spans(marked(marker, EDGE)):
+        window = slice(first, last + 1)
+        half = output[window] - supply[window] / 2
+        count = len(crossings(time[window], half, 0.0, "rise")) + len(crossings(time[window], half, 0.0, "fall"))
+        if count != 1:
+            problems.append(f"{count} edges of {uv} between {time[first]:.6g} and {time[last]:.6g} s, not one")
+    return problems
+
+
+def require_valid(plots):
+    """Raise unless every record is physical, biased and in the state that each phase expects."""
+    problems = [problem for plot in plots for problem in node_problems(plot)]
+    problems += bias_problems(plots[0]) + output_problems(plots[0])
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+
+
+def window_mask(plot, number, marker="mark_window"):
+    mask = marked(plot[marker], number)
+    if not np.any(mask):
+        raise MeasureError(f"no window {number}")
+    return mask
+
+
+def one_crossing(plot, mask, node, level_values, edge):
+    """The single crossing of node through level_values inside the window."""
+    time = plot["time"][mask]
+    found = crossings(time, plot[node][mask] - level_values[mask], 0.0, edge)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} {edge} crossings of {node} in a window, not one")
+    return float(found[0])
+
+
+def uv_edge(plot, mask, edge):
+    return one_crossing(plot, mask, "uv", plot["vdd"] / 2, edge)
+
+
+def trip_at(plot, window, edge):
+    """VSTOR where uv crosses half VDD inside a window."""
+    mask = window_mask(plot, window)
+    when = uv_edge(plot, mask, edge)
+    return value_at(plot["time"], plot["vstor"], when)
+
+
+def measure_trip(plots):
+    require_valid(plots)
+    plot = plots[0]
+    falling = trip_at(plot, 1, "rise")
+    rising = trip_at(plot, 2, "fall")
+    return {"falling_trip": falling, "rising_trip": rising, "hysteresis": (rising - falling) * 1e3}
+
+
+def measure_supply(plots):
+    require_valid(plots)
+    plot = plots[0]
+    low_supply = trip_at(plot, 1, "rise")
+    high_supply = trip_at(plot, 2, "rise")
+    return {"trip_low_vdd": low_supply, "trip_high_vdd": high_supply,
+            "trip_shift": abs(high_supply - low_supply) * 1e3}
+
+
+def measure_delay(plots):
+    require_valid(plots)
+    plot = plots[0]
+    static = trip_at(plot, 1, "rise")
+    mask = window_mask(plot, 2)
+    time = plot["time"][mask]
+    passed = crossings(time, plot["vstor"][mask], static, "fall")
+    if len(passed) != 1:
+        raise MeasureError(f"VSTOR falls through the static trip {len(passed)} times in the fast ramp")
+    answered = uv_edge(plot, mask, "rise")
+    return {"static_trip": static, "trip_delay": (answered - float(passed[0])) * 1e6}
+
+
+def measure_offset(plots):
+    require_valid(plots)
+    plot = plots[0]
+    mask = window_mask(plot, 1)
+    when = uv_edge(plot, mask, "rise")
+    difference = plot["tap"] - plot["ref"]
+    return {"input_offset": value_at(plot["time"], difference, when) * 1e3}
+
+
+def measure_current(plots, states=6):
+    require_valid(plots)
+    plot = plots[0]
+    figures = {"vdd_current": [], "held_vstor": []}
+    for number in range(1, states + 1):
+        mask = window_mask(plot, number)
+        figures["vdd_current"].append(-time_mean(plot["time"], plot["i(vvdd)"], mask) * 1e9)
+        figures["held_vstor"].append(time_mean(plot["time"], plot["vstor"], mask))
+    first = window_mask(plot, 1)
+    figures["divider_current"] = -time_mean(plot["time"], plot["i(vvstor)"], first) * 1e9
+    return figures
+
+
+def measure_function(plots):
+    """1 when uv is right in every phase with one edge per crossing; no figure for an unphysical record."""
+    problems = [problem for plot in plots for problem in node_problems(plot)] + bias_problems(plots[0])
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+    faults = output_problems(plots[0])
+    for fault in faults:
+        print(f"function fault: {fault}")
+    return {"works": 0 if faults else 1}
+
+
+def measure_alpha(plots):
+    """Square root of the product of the far-to-near swing ratios, each side driven in turn."""
+    if len(plots) != 3:
+        raise MeasureError(f"the alpha record holds {len(plots)} plots, not an operating point and two AC runs")
+    operating, first, second = plots
+    problems = node_problems(operating)
+    if operating["ibias"][0] < VB_MIN:
+        problems.append(f"ibias at {operating['ibias'][0]:.3g} V")
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+    ratios = []
+    for plot, near, far in ((first, "side1", "side2"), (second, "side2", "side1")):
+        if not plot.complex:
+            raise MeasureError(f"{plot.name} is not an AC record")
+        near_swing, far_swing = abs(plot[near][0]), abs(plot[far][0])
+        if near_swing == 0:
+            raise MeasureError(f"{near} does not move")
+        ratios.append(far_swing / near_swing)
+    return {"alpha": math.sqrt(ratios[0] * ratios[1]), "alpha_side1": ratios[0], "alpha_side2": ratios[1]}
+
+
+MEASURES = {
+    "trip": (measure_trip, ["trip.raw", "trip_nodes.raw"]),
+    "supply": (measure_supply, ["supply.raw", "supply_nodes.raw"]),
+    "delay": (measure_delay, ["delay.raw", "delay_nodes.raw"]),
+    "offset": (measure_offset, ["offset.raw", "offset_nodes.raw"]),
+    "current": (measure_current, ["current.raw", "current_nodes.raw"]),
+    "function": (measure_function, ["function.raw", "function_nodes.raw"]),
+    "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
+}
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        for one in value if isinstance(value, list) else [value]:
+            if not math.isfinite(one):
+                raise MeasureError(f"{name} is not finite")
+            lines.append(f"{name} = {one:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its raw records.")
+    parser.add_argument("bench", choices=sorted(MEASURES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the raw records")
+    arguments = parser.parse_args(argv)
+    measure, files = MEASURES[arguments.bench]
+    print(f"measuring {arguments.bench} in {arguments.dir}")
+    try:
+        plots = [plot for name in files for plot in read_raw(Path(arguments.dir) / name)]
+        lines = format_figures(measure(plots))
+    except MeasureError as error:
+        print(f"no figure: {error}")
+        return 3
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,9 @@
+* frost_warden under-voltage monitor
+
+.include fw_core.spice
+.include fw_divider.spice
+
+.subckt frost_warden vstor vdd vss vref ibias uv
+xdiv vstor vss vref tap ref uv fw_divider
+xcore vdd vss tap ref vref ibias uv fw_core
+.ends frost_warden

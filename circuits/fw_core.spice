@@ -1,0 +1,18 @@
+* fw_core comparator core
+
+.include fw_bias.spice
+.include fw_preamp.spice
+.include fw_gain.spice
+.include fw_inverter.spice
+
+.subckt fw_core vdd vss tap ref vref ibias uv
+xbias vdd vss vref ibias fw_bias
+xpre vdd vss tap ref ibias pre fw_preamp
+xgain vdd vss pre ibias vref out fw_gain
+xinv vdd vss out uv fw_inverter
+
+* estimated wiring between blocks, removed once the core is drawn
+cpre pre vss 5f
+cout out vss 3f
+cbias ibias vss 10f
+.ends fw_core

@@ -1,0 +1,282 @@
+"""Bench measurement tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+VDD = 0.6
+
+
+def write_raw(path, vectors, plotname="Transient Analysis", kinds=None):
+    """Write an ngspice ASCII raw file with the time (or frequency) vector first."""
+    names = list(vectors)
+    complex_values = any(np.iscomplexobj(values) for values in vectors.values())
+    points = len(vectors[names[0]])
+    lines = ["Title: test record", "Date: none", f"Plotname: {plotname}",
+             f"Flags: {'complex' if complex_values else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = (kinds or {}).get(name, "time" if name == "time" else "frequency" if name == "frequency"
+                                 else "current" if name.startswith("i(") else "voltage")
+        shown = name if name in ("time", "frequency") or name.startswith("i(") else f"v({name})"
+        lines.append(f"\t{index}\t{shown}\t{kind}")
+    lines.append("Values:")
+    for point in range(points):
+        for index, name in enumerate(names):
+            value = vectors[name][point]
+            text = f"{value.real:.15e},{value.imag:.15e}" if complex_values else f"{float(value):.15e}"
+            lines.append(f" {point}\t{text}" if index == 0 else f"\t{text}")
+        lines.append("")
+    mode = "a" if Path(path).exists() else "w"
+    with open(path, mode) as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def step_record(time, vstor, edges, expect, window, supply=VDD, extra=None):
+    """A record whose uv switches (sharply) at the given times: [(time, level)]."""
+    uv = np.zeros_like(time)
+    for when, level in edges:
+        uv = np.where(time >= when, level * supply, uv)
+    vectors = {"time": time, "vstor": vstor, "vdd": np.full_like(time, supply) if np.isscalar(supply) else supply,
+               "uv": uv, "ibias": np.full_like(time, 0.25), "mark_expect": expect, "mark_window": window}
+    vectors.update(extra or {})
+    return vectors
+
+
+def trip_vectors(falling=1.2, rising=1.25):
+    """Falling ramp 1.28 to 1.12 in window 1, rising to 1.33 in window 2, 10 V/s."""
+    time = np.linspace(0, 40e-3, 16001)
+    vstor = np.interp(time, [0, 2e-3, 18e-3, 19e-3, 40e-3], [1.28, 1.28, 1.12, 1.12, 1.33])
+    fall_time = 2e-3 + (1.28 - falling) / 10
+    rise_time = 19e-3 + (rising - 1.12) / 10
+    expect = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 19e-3, 19e-3 + 1e-9, 40e-3],
+                       [0, 0, 0.5, 0.5, 1, 1, 0.5, 0.5])
+    window = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 19e-3, 19e-3 + 1e-9, 40e-3],
+                       [0, 0, 1, 1, 0, 0, 2, 2])
+    return step_record(time, vstor, [(fall_time, 1), (rise_time, 0)], expect, window)
+
+
+def run_bench(tmp_path, bench, vectors_list, capsys):
+    measure_files = measure.MEASURES[bench][1]
+    for name, vectors in zip(measure_files, vectors_list):
+        write_raw(tmp_path / name, vectors)
+    code = measure.main([bench, "--dir", str(tmp_path)])
+    output = capsys.readouterr().out
+    figures = {}
+    for line in output.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return code, figures, output
+
+
+def nodes_of(vectors):
+    return {name: vectors[name] for name in ("time", "vstor", "vdd", "uv", "ibias")}
+
+
+def test_crossings_rise_and_fall_are_distinct():
+    print("crossings of a triangle")
+    time = np.linspace(0, 2, 2001)
+    values = np.interp(time, [0, 1, 2], [0, 1, 0])
+    assert measure.crossings(time, values, 0.25, "rise") == pytest.approx([0.25], abs=1e-9)
+    assert measure.crossings(time, values, 0.25, "fall") == pytest.approx([1.75], abs=1e-9)
+
+
+def test_time_mean_weights_uneven_steps():
+    print("time-weighted mean on an uneven grid")
+    time = np.array([0.0, 0.1, 0.2, 1.5, 2.0])
+    values = time.copy()
+    assert measure.time_mean(time, values, np.ones(5, bool)) == pytest.approx(1.0)
+    assert measure.time_mean(time, values, time >= 0.2) == pytest.approx(1.1)
+
+
+def test_time_mean_refuses_split_window():
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(np.arange(5.0), np.ones(5), np.array([1, 1, 0, 1, 1], bool))
+
+
+def test_trip_known_answer(tmp_path, capsys):
+    print("trip from a record with known edges")
+    vectors = trip_vectors(1.2, 1.25)
+    code, figures, _ = run_bench(tmp_path, "trip", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["falling_trip"][0] == pytest.approx(1.2, abs=2e-4)
+    assert figures["rising_trip"][0] == pytest.approx(1.25, abs=2e-4)
+    assert figures["hysteresis"][0] == pytest.approx(50, abs=0.4)
+
+
+def test_trip_without_edge_gives_no_figure(tmp_path, capsys):
+    vectors = trip_vectors(1.2, 1.25)
+    vectors["uv"] = np.zeros_like(vectors["time"])
+    code, figures, output = run_bench(tmp_path, "trip", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "not high" in output
+
+
+def test_unphysical_node_gives_no_figure(tmp_path, capsys):
+    print("a divider node at hundreds of volts")
+    vectors = trip_vectors()
+    nodes = nodes_of(vectors)
+    nodes["xdut.xdiv.n7"] = np.full_like(vectors["time"], 312.0)
+    code, figures, output = run_bench(tmp_path, "trip", [vectors, nodes], capsys)
+    assert code != 0 and not figures
+    assert "xdut.xdiv.n7" in output
+
+
+def test_low_bias_gives_no_figure(tmp_path, capsys):
+    vectors = trip_vectors()
+    vectors["ibias"] = np.full_like(vectors["time"], 0.05)
+    code, figures, output = run_bench(tmp_path, "trip", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "ibias below" in output
+
+
+@pytest.mark.parametrize("low, high", [(1.195, 1.199), (1.199, 1.195)])
+def test_supply_shift_is_absolute_in_both_orders(tmp_path, capsys, low, high):
+    print(f"supply shift with trips {low} and {high}")
+    time = np.linspace(0, 40e-3, 16001)
+    vstor = np.interp(time, [0, 2e-3, 18e-3, 19e-3, 21e-3, 37e-3, 40e-3], [1.28, 1.28, 1.12, 1.8, 1.28, 1.12, 1.12])
+    supply = np.where(time < 19.5e-3, 0.54, 0.66)
+    first = 2e-3 + (1.28 - low) / 10
+    second = 21e-3 + (1.28 - high) / 10
+    expect = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 18.5e-3, 18.5e-3 + 1e-9, 19.4e-3, 19.4e-3 + 1e-9,
+                              21e-3, 21e-3 + 1e-9, 37e-3, 37e-3 + 1e-9, 40e-3],
+                       [0, 0, 0.5, 0.5, 1, 1, 0.5, 0.5, 0, 0, 0.5, 0.5, 1, 1])
+    window = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 21e-3, 21e-3 + 1e-9, 37e-3, 37e-3 + 1e-9, 40e-3],
+                       [0, 0, 1, 1, 0, 0, 2, 2, 0, 0])
+    vectors = step_record(time, vstor, [(first, 1), (18.7e-3, 0), (second, 1)], expect, window, supply=supply)
+    code, figures, _ = run_bench(tmp_path, "supply", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["trip_shift"][0] == pytest.approx(4.0, abs=0.05)
+
+
+def test_delay_known_answer(tmp_path, capsys):
+    print("delay of 30 us after the static trip")
+    time = np.linspace(0, 22e-3, 44001)
+    vstor = np.interp(time, [0, 2e-3, 18e-3, 18.5e-3, 19.18e-3, 20.5e-3, 21.3e-3, 22e-3],
+                      [1.28, 1.28, 1.12, 1.12, 1.8, 1.8, 1.0, 1.0])
+    static = 1.2
+    slow = 2e-3 + (1.28 - static) / 10
+    fast = 20.5e-3 + (1.8 - static) / 1000 + 30e-6
+    expect = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 18.5e-3, 18.5e-3 + 1e-9, 19.4e-3, 19.4e-3 + 1e-9,
+                              20.5e-3, 20.5e-3 + 1e-9, 21.5e-3, 21.5e-3 + 1e-9, 22e-3],
+                       [0, 0, 0.5, 0.5, 1, 1, 0.5, 0.5, 0, 0, 0.5, 0.5, 1, 1])
+    window = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 20.5e-3, 20.5e-3 + 1e-9, 21.5e-3, 21.5e-3 + 1e-9, 22e-3],
+                       [0, 0, 1, 1, 0, 0, 2, 2, 0, 0])
+    vectors = step_record(time, vstor, [(slow, 1), (18.7e-3, 0), (fast, 1)], expect, window)
+    code, figures, _ = run_bench(tmp_path, "delay", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["trip_delay"][0] == pytest.approx(30, abs=1)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_offset_sign(tmp_path, capsys, offset):
+    print(f"offset of {offset * 1e3:+.0f} mV")
+    time = np.linspace(0, 20e-3, 8001)
+    tap = np.interp(time, [0, 2e-3, 18e-3, 20e-3], [0.44, 0.44, 0.36, 0.36])
+    ref = np.full_like(time, 0.4)
+    when = 2e-3 + (0.44 - (0.4 + offset)) / 5
+    expect = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 20e-3], [0, 0, 0.5, 0.5, 1, 1])
+    window = np.interp(time, [0, 2e-3, 2e-3 + 1e-9, 18e-3, 18e-3 + 1e-9, 20e-3], [0, 0, 1, 1, 0, 0])
+    vectors = step_record(time, tap, [(when, 1)], expect, window, extra={"tap": tap, "ref": ref})
+    code, figures, _ = run_bench(tmp_path, "offset", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["input_offset"][0] == pytest.approx(offset * 1e3, abs=0.05)
+
+
+def test_current_known_answer(tmp_path, capsys):
+    print("six held states with known currents")
+    time = np.linspace(0, 12.5e-3, 2501)
+    window = np.zeros_like(time)
+    for number, start in enumerate([1.5e-3, 4e-3, 6e-3, 8e-3, 10e-3, 12e-3], start=1):
+        window[(time >= start) & (time <= start + 0.5e-3)] = number
+    levels = [80e-9, 70e-9, 95e-9, 60e-9, 50e-9, 40e-9]
+    supply_current = np.zeros_like(time)
+    for number, level in enumerate(levels, start=1):
+        supply_current[window == number] = -level
+    divider = np.where(window == 1, -40e-9, -10e-9)
+    expect = np.where(time < 0.5e-3, 0.25, np.where(time < 4.5e-3, 0, np.where(time < 5.5e-3, 0.5, 1)))
+    uv_edges = [(4.6e-3, 1)]
+    vectors = step_record(time, np.full_like(time, 1.0), uv_edges, expect, window,
+                          extra={"i(vvdd)": supply_current, "i(vvstor)": divider})
+    code, figures, _ = run_bench(tmp_path, "current", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["vdd_current"] == pytest.approx([80, 70, 95, 60, 50, 40], abs=0.01)
+    assert figures["divider_current"][0] == pytest.approx(40, abs=0.01)
+
+
+def function_vectors(extra_edge=False):
+    time = np.linspace(0, 8.2e-3, 8201)
+    marks = [(0, 0.25), (0.5e-3, 0), (1e-3, 0.25), (1.8e-3, 1), (2.3e-3, 0.5), (3.1e-3, 0), (3.6e-3, 0.5),
+             (5.4e-3, 1), (5.9e-3, 0.5), (7.7e-3, 0)]
+    expect = np.zeros_like(time)
+    for when, level in marks:
+        expect[time >= when] = level
+    edges = [(1.35e-3, 1), (2.55e-3, 0), (4.24e-3, 1), (7.15e-3, 0)]
+    if extra_edge:
+        edges = sorted(edges + [(4.30e-3, 0), (4.35e-3, 1)])
+    return step_record(time, np.full_like(time, 1.0), edges, expect, np.zeros_like(time))
+
+
+def test_function_passes_clean_record(tmp_path, capsys):
+    print("function record with one edge per crossing")
+    vectors = function_vectors()
+    code, figures, _ = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["works"] == [1]
+
+
+def test_function_counts_a_glitch(tmp_path, capsys):
+    print("function record with a glitch after the falling trip")
+    vectors = function_vectors(extra_edge=True)
+    code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["works"] == [0]
+    assert "3 edges" in output
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.8), (0.8, 0.7)])
+def test_alpha_known_answer(tmp_path, capsys, first, second):
+    print(f"alpha from swing ratios {first} and {second}")
+    operating = {"ibias": np.array([0.25]), "uv": np.array([0.3]), "xdut.xpre.n1": np.array([0.3])}
+    frequency = np.array([1.0])
+    side1 = {"frequency": frequency, "side1": np.array([2e-3 + 0j]), "side2": np.array([-first * 2e-3 + 0j])}
+    side2 = {"frequency": frequency, "side1": np.array([-second * 3e-3 + 0j]), "side2": np.array([3e-3 + 0j])}
+    code, figures, _ = run_bench(tmp_path, "alpha", [operating, side1, side2], capsys)
+    assert code == 0
+    assert figures["alpha"][0] == pytest.approx(math.sqrt(first * second), rel=1e-6)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code = measure.main(["trip", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "no raw file" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage", ["cut", "number", "variable"])
+def test_garbled_raw_fails(tmp_path, damage):
+    print(f"raw file damaged by {damage}")
+    vectors = trip_vectors()
+    write_raw(tmp_path / "trip.raw", vectors)
+    text = (tmp_path / "trip.raw").read_text()
+    if damage == "cut":
+        text = text[: len(text) // 2]
+    elif damage == "number":
+        text = text.replace("1.280000000000000e+00", "1.28.0", 1)
+    else:
+        text = text.replace("\t1\tv(vstor)\tvoltage", "\t1\tvoltage", 1)
+    (tmp_path / "trip.raw").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "trip.raw")
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    vectors = trip_vectors()
+    del vectors["mark_window"]
+    code, figures, output = run_bench(tmp_path, "trip", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "no vector mark_window" in output
