@@ -7,7 +7,7 @@ CONFIG := signoff/frost_warden.toml
 CORNER ?= tt_27C_0v60
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup check demo signoff sim clean
+.PHONY: all setup check demo signoff sim offset-corners clean
 
 all: check
 
@@ -31,6 +31,10 @@ demo: $(STAMP)
 # one bench at one corner, as BENCH=name
 sim: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# offset samples at the slow and fast corners, outside CI
+offset-corners: $(STAMP)
+	signoff sim $(CONFIG) offset --corner ss_0C_0v54,ff_70C_0v66
 
 # whole sign-off run
 signoff: $(STAMP)

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit work, and again after the first circuit
      - With the lvt mismatch coefficient, a pair of 100 um2 a side gives 4.8 mV of offset sigma at tt.
      - Misses a row
      - About 350 um2 of gate a side in two halves, 72 um2 in M3 and M5, 100 um2 in M9 and M10.
-     - Row ``offset_sigma`` (30 fixed-seed samples at tt). The same bench with samples at ss and 0 C has not been run yet.
+     - Row ``offset_sigma`` (30 fixed-seed samples at tt), and the same bench with 30 samples at ss and at ff outside CI (``make offset-corners``: 3.47 mV at ss, 3.06 mV at ff, schematic).
    * - DR4
      - Large input devices load the tap and the internal nodes, which eats the delay margin.
      - Margin risk
@@ -35,7 +35,7 @@ The plan was reviewed before any circuit work, and again after the first circuit
    * - DR5
      - A non-tailed pair has no current bound as VSTOR falls, and at VSTOR 0 V the total passes 120 nA.
      - Misses a row
-     - A series limiter bounds the pair current (see R2-2 for its present form), and the current bench reads VSTOR at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V.
+     - One series limiter shared by both pair sides bounds the pair current (R2-2 gives why it is shared), and the current bench reads VSTOR at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V. The worst figure is 84.2 nA at VSTOR 0 V.
      - Row ``vdd_current`` at all six points.
    * - DR6
      - A gain-stage load in the `vdd` well copies M0 badly across supply, which moves the trip by about 7 mV.
@@ -57,3 +57,13 @@ The plan was reviewed before any circuit work, and again after the first circuit
      - Minor
      - The function bench ramps at 1 V/ms.
      - The CI time of a whole run.
+   * - R2-1
+     - At ff, 70 C, 0.66 V and low VSTOR the forward-biased M1 source junction, and in silicon its vertical PNP, draws the current of a per-side limiter and starves the M1 channel, so `uv` reports a collapsed rail as good. With per-side limiters the current bench showed `uv` low at VSTOR 0 V at that corner.
+     - Blocks the design
+     - The limiter is shared by both sides, so the junction current is drawn from the common source node and the rest still flows through M1. The kit's vertical PNP, attached at each input source, carries under 2 nA there.
+     - Own row ``function_pnp`` (the function bench with the kit's pnp_05v5 at each input source, every corner), and the current bench at VSTOR 0 V.
+   * - R2-2
+     - Per-side limiters at 1.5 times the balance current cut the pair's transconductance to about a third, so the offset sigma was 5.39 mV at tt and the limiter mismatch reached the input multiplied by about six.
+     - Misses a row
+     - One shared limiter. A differential input leaves the common source node still, so the pair keeps its full transconductance and the limiter mismatch is common to both sides. The offset sigma is 3.27 mV and the worst delay 42.9 us. The alpha bench now injects its AC current into the internal nodes, because a one-sided input drive reads a common-mode share once the sources are joined.
+     - Rows ``offset_sigma`` and ``delay``, and the offset bench at ss and ff outside CI (``make offset-corners``: 3.47 and 3.06 mV).
