@@ -3,8 +3,11 @@
 .include circuits/fw_core.spice
 .param vdd=0.6 vref=0.4 ibias=5n
 
+* power-up ramp in series with the supply, zeroed before the operating point
+vvdd vdd_hold 0 {vdd}
+vramp vdd vdd_hold pwl(0 {-vdd} 50u 0)
+
 * both inputs at the reference, each through its own string
-vvdd vdd 0 {vdd}
 vtapin tap_source 0 {vref}
 vrefin ref_source 0 {vref}
 xtap tap_source tap 0 input_string
@@ -19,14 +22,21 @@ iside2 0 xdut.xpre.side2 dc 0 ac 0
 .control
 set num_threads=1
 set filetype=ascii
+
+* settle from power-up and report the bias point of the pair (pair_current in nA a side)
+save all @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 10u 3m
+let last = length(time) - 1
+let vb = v(ibias)[last]
+let pair_current = 1e9 * (@m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id][last])
+print vb pair_current
+
+* operating point for the AC runs
+alter @vramp[pwl] = [ 0 0 1 0 ]
 op
 write alpha_op.raw
-
-* report the bias point of the pair
-let vb = v(ibias)
-let pair_current = @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
 let gmb_over_gm = @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[gmbs] / @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]
-print vb pair_current gmb_over_gm
+print gmb_over_gm
 
 * drive side 1, then side 2
 alter @iside1[acmag]=1n

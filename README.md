@@ -33,22 +33,22 @@ The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt).
 
 Every figure below comes from the schematic, from `signoff run signoff/frost_warden.toml` at the first commit that builds the whole monitor, unless the row says otherwise. The core is not drawn yet, so the rows that the specification holds on the extracted core are judged on the schematic. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors, and ff 70 C 0.66 V with low resistors.
 
-| Row | Limit | tt | Worst | Worst corner | Status |
-|---|---|---|---|---|---|
-| Falling trip | 1.17 to 1.23 V | 1.1984 V | 1.1902 V | ss | met on the schematic |
-| Hysteresis | 30 to 60 mV | 48.6 mV | 49.1 mV | ff | met |
-| Trip shift across VDD 0.54 to 0.66 V | at most 6 mV | 3.07 mV | 4.99 mV | ss | met |
-| Offset sigma, 30 samples at tt | at most 4 mV | 3.27 mV | 3.27 mV | tt | met on the schematic |
-| Offset sigma, stretch | at most 2 mV | 3.27 mV | 3.27 mV | tt | missed (stretch) |
-| Delay on a 1 V/ms ramp | at most 50 us | 38.9 us | 42.9 us | ss | met on the schematic |
-| VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 30.1 to 84.2 nA | 84.2 nA | tt, VSTOR 0 V | met |
-| Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met |
-| Function, typical and every corner | works = 1 | 1 | 1 | all | met |
-| Function at VDD 0.5 V, stretch | works = 1 | 1 | no figure | ss | not measured at ss (stretch) |
-| Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.735 | ff | met |
-| Alpha under mismatch, 30 samples a corner | below 0.9 | 0.751 | 0.751 | tt, sample 17 | met |
-| Function with the input PNPs (own row) | works = 1 | 1 | 1 | all | met |
-| Model against transistors | at most 5 mV | | | | model not built |
+| Row | Limit | tt | Worst | Worst corner | Status | Run |
+|---|---|---|---|---|---|---|
+| Falling trip | 1.17 to 1.23 V | 1.1984 V | 1.1902 V | ss | met on the schematic | signoff run, schematic |
+| Hysteresis | 30 to 60 mV | 48.6 mV | 49.1 mV | ff | met | signoff run, schematic |
+| Trip shift across VDD 0.54 to 0.66 V | at most 6 mV | 3.07 mV | 4.99 mV | ss | met | signoff run, schematic |
+| Offset sigma, 30 samples at tt | at most 4 mV | 3.27 mV | 3.27 mV | tt | met on the schematic | signoff run, schematic |
+| Offset sigma, stretch | at most 2 mV | 3.27 mV | 3.27 mV | tt | missed (stretch) | signoff run, schematic |
+| Delay on a 1 V/ms ramp | at most 50 us | 38.9 us | 42.9 us | ss | met on the schematic | signoff run, schematic |
+| VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 30.1 to 84.2 nA | 84.2 nA | tt, VSTOR 0 V | met | signoff run, schematic |
+| Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met | signoff run, schematic |
+| Function, typical and every corner | works = 1 | 1 | 1 | all | met | signoff run, schematic |
+| Function at VDD 0.5 V, stretch | works = 1 | 1 | no figure | ss | not measured at ss (stretch) | signoff run, schematic |
+| Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.735 | ff | met | signoff run, schematic |
+| Alpha under mismatch, 30 samples a corner | below 0.9 | 0.751 | 0.751 | tt, sample 17 | met | signoff run, schematic |
+| Function with the input PNPs (own row) | works = 1 | 1 | 1 | all | met | signoff run, schematic |
+| Model against transistors | at most 5 mV | | | | model not built | none |
 
 The two offset figures below come from `make offset-corners` (the offset bench with 30 samples at each corner, schematic). They are design checks outside CI and gate nothing.
 
