@@ -67,3 +67,14 @@ The plan was reviewed before any circuit work, and again after the first circuit
      - Misses a row
      - One shared limiter. A differential input leaves the common source node still, so the pair keeps its full transconductance and the limiter mismatch is common to both sides. The offset sigma is 3.27 mV and the worst delay 42.9 us. The alpha bench now injects its AC current into the internal nodes, because a one-sided input drive reads a common-mode share once the sources are joined.
      - Rows ``offset_sigma`` and ``delay``, and the offset bench at ss and ff outside CI (``make offset-corners``: 3.47 and 3.06 mV).
+
+Changes to the plan
+-------------------
+
+The circuits differ from the reviewed plan in the points below. Each follows from a case above or from a design note.
+
+- Both pair sides share one series limiter Ms (72/4) on a common source node, in place of one limiter a side (R2-1, R2-2).
+- Ms, M0s and M12s have their bodies on `vdd`. The preamplifier has no `vref` port, so M0s follows the limiter to stay its exact copy. M0 and M12 keep their bodies on `vref`.
+- M0 is 15/7.5 (W/L 2), M11 is 16/1 and M13 is an nfet_01v8_lvt, for the headroom and delay faults in the design notes.
+- The alpha bench injects an AC current into each internal node, because a one-sided input drive reads a common-mode share once the sources are joined.
+- Every bench holds its stimulus for 2.5 ms after power-up while `vb` settles.
