@@ -280,3 +280,21 @@ def test_missing_vector_fails(tmp_path, capsys):
     code, figures, output = run_bench(tmp_path, "trip", [vectors, nodes_of(vectors)], capsys)
     assert code != 0 and not figures
     assert "no vector mark_window" in output
+
+
+def test_alpha_refuses_low_bias(tmp_path, capsys):
+    print("alpha record with vb below its limit")
+    operating = {"ibias": np.array([0.05]), "uv": np.array([0.3])}
+    frequency = np.array([1.0])
+    side = {"frequency": frequency, "side1": np.array([1e-3 + 0j]), "side2": np.array([-0.7e-3 + 0j])}
+    code, figures, output = run_bench(tmp_path, "alpha", [operating, side, side], capsys)
+    assert code != 0 and not figures
+    assert "ibias at 0.05" in output
+
+
+def test_alpha_refuses_transient_record(tmp_path, capsys):
+    operating = {"ibias": np.array([0.25])}
+    transient = {"time": np.array([0.0, 1.0]), "side1": np.array([1.0, 1.0]), "side2": np.array([0.5, 0.5])}
+    code, figures, output = run_bench(tmp_path, "alpha", [operating, transient, transient], capsys)
+    assert code != 0 and not figures
+    assert "not an AC record" in output
