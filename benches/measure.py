@@ -14,7 +14,8 @@ NODE_MAX = 1.9
 VB_MIN = 0.1
 LEVEL_MARGIN = 0.1
 
-LOW, HIGH, EDGE, FREE = 0.0, 1.0, 0.5, 0.25
+# expected uv level marked by the deck; any other mark leaves uv free
+LOW, HIGH, EDGE = 0.0, 1.0, 0.5
 MARK_TOLERANCE = 0.01
 
 
@@ -34,9 +35,6 @@ class Plot:
         if key not in self.vectors:
             raise MeasureError(f"{self.name}: no vector {name}")
         return self.vectors[key]
-
-    def __contains__(self, name):
-        return name.lower() in self.vectors
 
     def voltages(self):
         return {name: values for name, values in self.vectors.items() if self.kinds[name] == "voltage"}
