@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and again after the first circuits, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own), and every bench is run by ``signoff run`` in CI.
+The plan was reviewed before any circuit work, and again after the first circuits, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own), and every bench is run by ``signoff run`` in CI. Figures in the table are on the schematic. Those of the present circuits come from ``signoff run signoff/frost_warden.toml``, those of the first cut from the same run on the first cut, and the junction and PNP currents of R2-1 from block runs of the preamplifier outside the project's benches, whose decks were not kept.
 
 .. list-table::
    :header-rows: 1

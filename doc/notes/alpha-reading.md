@@ -9,3 +9,7 @@ The bench drove one input and took the ratio of the far to the near internal nod
 ## Fix
 
 The bench now injects an AC current into each internal node in turn (`side1`, then `side2`). The pair currents do not respond to a drain-side injection, so the far to near ratio is exactly gm7/gm5 on one side and gm8/gm3 on the other, and their geometric mean is the square root of the latch loop gain. It reads 0.734 at tt.
+
+## Runs
+
+The readings come from the alpha bench (`signoff sim signoff/frost_warden.toml alpha`, schematic) before and after the change, and the gm ratios from a block run of the preamplifier outside the project's benches (schematic, deck not kept).

@@ -9,3 +9,7 @@ At power-up the PMOS gate capacitance couples `vb` up with VDD, and only the 5 n
 ## Fix
 
 M0 is 15/7.5 (W/L 2), which keeps `vb` at 0.113 V at ss, 0 C and 0.54 V. The shorter series devices cut the gate area on `vb` to 1,605 um2. Every bench holds its stimulus for 2.5 ms after power-up before it expects a level on `uv`, because that settling is a property of the design (the datasheet will state it as the start-up time).
+
+## Runs
+
+The `vb` levels come from block runs of the bias and preamplifier outside the project's benches (schematic, decks not kept), and the late `uv` level from the trip and function benches of the first cut (`signoff run`, schematic). The gate areas are sums of the drawn W times L.

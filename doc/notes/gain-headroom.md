@@ -9,3 +9,7 @@ The threshold of M11 at 15 nA rises when slow and cold, and M10 pulls `pre` up f
 ## Fix
 
 M11 is 16/1 (W/L 16), which lowers its gate voltage at 15 nA and leaves 136 mV for M10 at that corner.
+
+## Runs
+
+The headroom figures come from block runs of the gain stage at each corner outside the project's benches (schematic, decks not kept).

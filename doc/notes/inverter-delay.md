@@ -9,3 +9,7 @@ A standard-threshold NMOS at 0.54 V of gate drive sits deep in weak inversion wh
 ## Fix
 
 M13 is an nfet_01v8_lvt (2.49 us at the same corner) and M14 is 2 um long, which cuts its leakage to 0.42 nA at ff and 70 C.
+
+## Runs
+
+The delays and leakages come from block runs of the gain stage and inverter, with `pre` ramped through 1 MOhm, outside the project's benches (schematic, decks not kept).

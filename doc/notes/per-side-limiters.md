@@ -9,3 +9,7 @@ In weak inversion a series device gives 1/I = 1/Ilimit + 1/IM1, so a change in M
 ## Fix
 
 One shared limiter Ms (72/4, six times M0s) feeds a common source node for both sides. For a differential input that node does not move, so the pair keeps its full transconductance, and the limiter's mismatch is common to both sides. The total pair current is still bounded near 1.5 times its balance value as VSTOR falls. With the same pair, the offset sigma is 3.27 mV, the worst trip shift 4.99 mV and the worst delay 42.9 us, and the gate area on `vb` fell to 1,605 um2.
+
+## Runs
+
+The first-cut figures come from `signoff run signoff/frost_warden.toml` on the first cut, and the shared-limiter figures from the same run on the present circuits (both schematic). The systematic offsets come from block runs of the preamplifier outside the project's benches (schematic, decks not kept).
