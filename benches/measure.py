@@ -296,6 +296,70 @@ def measure_function(plots):
     return {"works": 0 if faults else 1}
 
 
+POWERED = 0.5
+
+
+def startup_faults(plot):
+    """Samples of one power-up run where uv reads a good rail below the trip, or is not low where due."""
+    time, marker, supply, output = plot["time"], plot["mark_expect"], plot["vdd"], plot["uv"]
+    settled = marked(marker, LOW)
+    weak = settled & (plot["ibias"] < VB_MIN)
+    if np.any(weak):
+        raise MeasureError(f"state check failed: ibias below {VB_MIN} V at {time[np.argmax(weak)]:.6g} s")
+    faults = []
+    good_rail = marked(marker, HIGH) & (supply >= POWERED) & (output < supply / 2)
+    if np.any(good_rail):
+        faults.append(f"uv reads a good rail at {time[np.argmax(good_rail)]:.6g} s")
+    not_low = settled & (output > LEVEL_MARGIN * supply)
+    if np.any(not_low):
+        faults.append(f"uv not low at {time[np.argmax(not_low)]:.6g} s")
+    return faults
+
+
+def startup_time(plot):
+    """Time from VDD passing 0.5 V to uv last falling through half VDD, in the first window."""
+    time, supply, output = plot["time"], plot["vdd"], plot["uv"]
+    mask = window_mask(plot, 1)
+    powered = crossings(time[mask], supply[mask], POWERED, "rise")
+    if len(powered) != 1:
+        raise MeasureError(f"VDD passes {POWERED} V {len(powered)} times in the power-up window, not once")
+    start = float(powered[0])
+    span = mask & (time >= start)
+    held = np.nonzero(span & (output >= supply / 2))[0]
+    if len(held) == 0:
+        return 0.0
+    index = held[-1]
+    if index == np.nonzero(span)[0][-1]:
+        raise MeasureError("uv never reads good in the power-up window")
+    pair = slice(index, index + 2)
+    released = crossings(time[pair], output[pair] - supply[pair] / 2, 0.0, "fall")
+    return (float(released[0]) - start) * 1e6
+
+
+STARTUP_RUNS = ("VSTOR 1.8 V", "VSTOR 1.15 V", "VSTOR 0 V", "dropout at VSTOR 1.0 V",
+                "power-up 0.4 ms after VDD off at VSTOR 1.15 V", "10 ms ramp at VSTOR 1.35 V")
+
+
+def measure_startup(plots):
+    """1 when every power-up run is right; startup_time from the first run."""
+    runs = len(STARTUP_RUNS)
+    if len(plots) != 2 * runs:
+        raise MeasureError(f"the startup record holds {len(plots)} plots, not {2 * runs}")
+    problems = [problem for plot in plots for problem in node_problems(plot)]
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+    records = plots[:runs]
+    for plot in records:
+        if not (np.any(marked(plot["mark_expect"], LOW)) or np.any(marked(plot["mark_expect"], HIGH))):
+            raise MeasureError(f"{plot.name}: no phase with an expected output level")
+    figures = {"startup_time": startup_time(records[0])}
+    faults = [f"{name}: {fault}" for plot, name in zip(records, STARTUP_RUNS) for fault in startup_faults(plot)]
+    for fault in faults:
+        print(f"startup fault, {fault}")
+    figures["works"] = 0 if faults else 1
+    return figures
+
+
 def measure_alpha(plots):
     """Square root of the product of the far-to-near swing ratios, each side driven in turn."""
     if len(plots) != 3:
@@ -324,6 +388,7 @@ MEASURES = {
     "offset": (measure_offset, ["offset.raw", "offset_nodes.raw"]),
     "current": (measure_current, ["current.raw", "current_nodes.raw"]),
     "function": (measure_function, ["function.raw", "function_nodes.raw"]),
+    "startup": (measure_startup, ["startup.raw", "startup_nodes.raw"]),
     "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
 }
 

@@ -1,0 +1,67 @@
+* frost_warden startup bench
+.include benches/monitor.spice
+.include circuits/frost_warden.spice
+.param vdd=0.6 vref=0.4 ibias=5n
+
+* supply shape and VSTOR, set again before each run
+vshape shape 0 pwl(0 0 10u 0 11u 1)
+evdd vdd 0 shape 0 {vdd}
+vvstor vstor_source 0 pwl(0 1.8 1 1.8)
+
+* expected uv (0 low, 1 high once VDD has passed 0.5 V, 0.25 free) and the window of the start-up time
+vexpect mark_expect 0 pwl(0 0.25 1.5m 0.25 1.501m 0 2m 0)
+vwindow mark_window 0 pwl(0 1 1 1)
+
+.nodeset v(xdut.tap)=0.6 v(xdut.ref)=0.4 v(xdut.xdiv.hyst)=0.033
+
+.control
+set num_threads=1
+set filetype=ascii
+set appendwrite
+
+* power up in 1 us at VSTOR 1.8 V, uv ends low
+tran 2u 2m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+
+* power up in 1 us at VSTOR 1.15 V and at 0 V
+alter @vvstor[pwl] = [ 0 1.15 1 1.15 ]
+alter @vexpect[pwl] = [ 0 1 1 1 ]
+alter @vwindow[pwl] = [ 0 0 1 0 ]
+tran 2u 2m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+alter @vvstor[pwl] = [ 0 0 1 0 ]
+tran 2u 2m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+
+* 50 us VDD dropout at VSTOR 1.0 V, VDD falling in 100 us
+alter @vvstor[pwl] = [ 0 1.0 1 1.0 ]
+alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.6m 0 1.65m 0 1.651m 1 ]
+tran 2u 3.5m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+
+* VDD off for 0.4 ms at VSTOR 1.15 V, then back in 1 us
+alter @vvstor[pwl] = [ 0 1.15 1 1.15 ]
+alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.6m 0 2m 0 2.001m 1 ]
+tran 2u 4m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+
+* 10 ms VDD ramp at VSTOR 1.35 V, uv ends low
+alter @vvstor[pwl] = [ 0 1.35 1 1.35 ]
+alter @vshape[pwl] = [ 0 0 10u 0 10.01m 1 ]
+alter @vexpect[pwl] = [ 0 0.25 11.5m 0.25 11.501m 0 12m 0 ]
+tran 10u 12m 0 5u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+.endc
+.end

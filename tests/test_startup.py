@@ -1,0 +1,112 @@
+"""Startup measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from test_measure import write_raw  # noqa: E402
+
+VDD = 0.54
+
+
+def power_up(release=300e-6, expect=measure.HIGH, dip=None, low_at_end=False, length=2e-3):
+    """One cold 1 us power-up run: uv follows VDD and falls at release after VDD passes 0.5 V."""
+    time = np.linspace(0, length, 20001)
+    vdd = np.interp(time, [0, 10e-6, 11e-6, length], [0, 0, VDD, VDD])
+    powered = 10e-6 + 0.5 / VDD * 1e-6
+    uv = vdd.copy()
+    if release is not None:
+        uv = np.where(time >= powered + release, 0.0, uv)
+    if dip is not None:
+        uv = np.where((time >= dip[0]) & (time < dip[1]), 0.0, uv)
+    if low_at_end:
+        marker = np.where(time >= length - 0.5e-3, measure.LOW, 0.25)
+    else:
+        marker = np.full_like(time, expect)
+    return {"time": time, "vstor": np.full_like(time, 1.2), "vdd": vdd, "uv": uv,
+            "ibias": np.where(vdd > 0.3, 0.12, 0.0), "mark_expect": marker,
+            "mark_window": np.ones_like(time)}
+
+
+def good_runs(release=300e-6):
+    first = power_up(release=release, low_at_end=True)
+    below = [power_up(release=None) for _ in range(4)]
+    last = power_up(release=0.0, low_at_end=True)
+    for run in below:
+        run["mark_window"] = np.zeros_like(run["time"])
+    last["mark_window"] = np.zeros_like(last["time"])
+    return [first] + below + [last]
+
+
+def measure_runs(tmp_path, capsys, runs, nodes=None):
+    for run in runs:
+        write_raw(tmp_path / "startup.raw", run)
+    for run in nodes or runs:
+        write_raw(tmp_path / "startup_nodes.raw", {name: run[name] for name in ("time", "vdd", "uv", "ibias")})
+    code = measure.main(["startup", "--dir", str(tmp_path)])
+    output = capsys.readouterr().out
+    figures = {}
+    for line in output.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return code, figures, output
+
+
+@pytest.mark.parametrize("release", [150e-6, 300e-6])
+def test_startup_time_known_answer(tmp_path, capsys, release):
+    print(f"startup record released {release * 1e6:.0f} us after VDD passes 0.5 V")
+    code, figures, _ = measure_runs(tmp_path, capsys, good_runs(release))
+    assert code == 0
+    assert figures["works"] == 1
+    assert figures["startup_time"] == pytest.approx(release * 1e6, abs=1.0)
+
+
+def test_good_rail_after_half_volt_fails(tmp_path, capsys):
+    print("uv low for 5 us below the trip, VDD at full")
+    runs = good_runs()
+    runs[2] = power_up(release=None, dip=(100e-6, 105e-6))
+    code, figures, output = measure_runs(tmp_path, capsys, runs)
+    assert code == 0 and figures["works"] == 0
+    assert "VSTOR 0 V: uv reads a good rail" in output
+
+
+def test_low_uv_below_half_volt_is_free(tmp_path, capsys):
+    print("uv low while VDD is still below 0.5 V")
+    runs = good_runs()
+    runs[1] = power_up(release=None, dip=(10.2e-6, 10.6e-6))
+    code, figures, _ = measure_runs(tmp_path, capsys, runs)
+    assert code == 0 and figures["works"] == 1
+
+
+def test_uv_not_low_at_end_fails(tmp_path, capsys):
+    runs = good_runs()
+    runs[5] = power_up(release=None, low_at_end=True)
+    code, figures, output = measure_runs(tmp_path, capsys, runs)
+    assert code == 0 and figures["works"] == 0
+    assert "10 ms ramp at VSTOR 1.35 V: uv not low" in output
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    code, figures, output = measure_runs(tmp_path, capsys, good_runs()[:5])
+    assert code != 0 and not figures
+    assert "not 12" in output
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    code = measure.main(["startup", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "no raw file" in capsys.readouterr().out
+
+
+def test_unphysical_node_fails(tmp_path, capsys):
+    runs = good_runs()
+    nodes = [dict(run) for run in runs]
+    nodes[3]["uv"] = nodes[3]["uv"] - 0.3
+    code, figures, output = measure_runs(tmp_path, capsys, runs, nodes)
+    assert code != 0 and not figures
+    assert "spans" in output
