@@ -21,4 +21,4 @@ The hold costs no current at tt (30.1 nA with VSTOR at 1.8 V, as before). At ff,
 
 ## Runs
 
-The figures come from the startup and current benches (`signoff sim signoff/frost_warden.toml startup` and `current`, schematic), the failing cases from the same startup bench with the `xhold` instance taken out of a scratch copy of fw_core.
+The figures come from the startup and current benches (`signoff sim signoff/frost_warden.toml startup` and `current`, schematic), the failing cases from the same startup bench with the `xhold` instance commented out of fw_core for that run.
