@@ -23,20 +23,16 @@ iside2 0 xdut.xpre.side2 dc 0 ac 0
 set num_threads=1
 set filetype=ascii
 
-* settle from power-up and report the bias point of the pair (pair_current in nA a side)
-save all @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
+* settle from power-up and report the bias point
 tran 10u 3m
 let last = length(time) - 1
 let vb = v(ibias)[last]
-let pair_current = 1e9 * (@m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id][last])
-print vb pair_current
+print vb
 
 * operating point for the AC runs
 alter @vramp[pwl] = [ 0 0 1 0 ]
 op
 write alpha_op.raw
-let gmb_over_gm = @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[gmbs] / @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]
-print gmb_over_gm
 
 * drive side 1, then side 2
 alter @iside1[acmag]=1n

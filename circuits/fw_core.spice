@@ -10,9 +10,4 @@ xbias vdd vss vref ibias fw_bias
 xpre vdd vss tap ref ibias pre fw_preamp
 xgain vdd vss pre ibias vref out fw_gain
 xinv vdd vss out uv fw_inverter
-
-* estimated wiring between blocks, removed once the core is drawn
-cpre pre vss 5f
-cout out vss 3f
-cbias ibias vss 10f
 .ends fw_core

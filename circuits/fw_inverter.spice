@@ -8,7 +8,4 @@ XM13 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 * L 2, leakage when fast and hot
 XM14 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load, goes when the core is drawn
-Cwire out vss 1f
-
 .ends fw_inverter

@@ -27,11 +27,4 @@ XM6 pre side2 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=1.5 nf=1 ad=3.654 as=3.65
 XM9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM10 pre mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire loads, go when the core is drawn
-Csource source vss 5f
-Cside1 side1 vss 5f
-Cside2 side2 vss 5f
-Cmirror mirror vss 5f
-Cpre pre vss 5f
-
 .ends fw_preamp

@@ -88,7 +88,7 @@ Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through r
 | delay | a 10 V/s ramp for the static trip, then a 1 V/ms ramp | trip_delay (us) |
 | offset | fw_core alone, each input through 12 divider units, a 5 V/s ramp on the tap | input_offset (mV) |
 | current | VSTOR held at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V, each reached from above | vdd_current, divider_current (nA) |
-| alpha | fw_core at balance, an AC current into each internal node in turn | alpha, vb, pair_current, gmb_over_gm |
+| alpha | fw_core at balance, an AC current into each internal node in turn | alpha, vb |
 | function | power-up at VSTOR 1.8 V and 1.0 V, then 1.8 V to 0 V and back at 1 V/ms | works |
 | function_pnp | the function bench with the kit's vertical PNP at each input source | works |
 
