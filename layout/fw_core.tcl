@@ -22,20 +22,21 @@ set size(m14) {1 2}
 
 # placement grid in internal units of 5 nm
 set well_gap 300
-set track_pitch 200
-set track_width 100
+set track_pitch 400
+set track_width 70
 set channel_margin 300
-set spine_pitch 200
-set spine_width 80
+set spine_gap 600
+set spine_pitch 600
+set spine_width 60
 set vertical_width 40
 
 load fw_core -force
 snap internal
 drc off
 
-# paint one layer on a box
+# paint one layer on a box given by any two corners
 proc paint_box {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
+    box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
     paint $layer
 }
 
@@ -52,9 +53,10 @@ proc via2_at {x y} {
     paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
-# place one device with its well corner at x and its well top at top, and note its pins
+# place one device with its well corner at x and its well edge on edge, and note its pins
+# A device that faces up has its pins at its top and its well top on edge, one that faces down the mirror image.
 # Terminal offsets are those of the kit's generator for nf 1 with the ring contacted on the left.
-proc device {row name kind dims source drain gate body x top} {
+proc device {channel facing name kind dims source drain gate body x edge} {
     global pins
     lassign $dims w l
     set wi [expr {round($w * 200)}]
@@ -70,22 +72,23 @@ proc device {row name kind dims source drain gate body x top} {
         set gate_y 55
         set ring_y 152
     }
+    set sign [expr {$facing eq "up" ? 1 : -1}]
     set cx [expr {$x + $li / 2 + 196}]
-    set cy [expr {$top - $wi / 2 - $well}]
+    set cy [expr {$edge - $sign * ($wi / 2 + $well)}]
     box [expr {$cx - $li / 2 - 143}] [expr {$cy - $wi / 2 - $frame}] [expr {$cx - $li / 2 - 143}] [expr {$cy - $wi / 2 - $frame}]
     magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 guard 1 viagl 100
     lassign [box values] llx lly urx ury
     set cx [expr {($llx + $urx) / 2}]
     set cy [expr {($lly + $ury) / 2}]
-    lappend pins [list $row $source [expr {$cx - $li / 2 - 29}] [expr {$cy + $wi / 2 - 60}]]
-    lappend pins [list $row $drain [expr {$cx + $li / 2 + 29}] [expr {$cy + $wi / 2 - 60}]]
-    lappend pins [list $row $gate $cx [expr {$cy + $wi / 2 + $gate_y}]]
-    lappend pins [list $row $body [expr {$cx - $li / 2 - 143}] [expr {$cy + $wi / 2 + $ring_y - 60}]]
+    lappend pins [list $channel $source [expr {$cx - $li / 2 - 29}] [expr {$cy + $sign * ($wi / 2 - 60)}]]
+    lappend pins [list $channel $drain [expr {$cx + $li / 2 + 29}] [expr {$cy + $sign * ($wi / 2 - 60)}]]
+    lappend pins [list $channel $gate $cx [expr {$cy + $sign * ($wi / 2 + $gate_y)}]]
+    lappend pins [list $channel $body [expr {$cx - $li / 2 - 143}] [expr {$cy + $sign * ($wi / 2 + $ring_y - 60)}]]
     return $urx
 }
 
-# place a row of devices from x0, tops aligned, and return its top
-proc row {row x0 bottom devices} {
+# place a row of devices from x0 above bottom, and return its top
+proc row {channel facing x0 bottom devices} {
     global well_gap
     set height 0
     foreach item $devices {
@@ -94,39 +97,115 @@ proc row {row x0 bottom devices} {
         if {$tall > $height} {set height $tall}
     }
     set top [expr {$bottom + $height}]
+    set edge [expr {$facing eq "up" ? $top : $bottom}]
     set x $x0
     foreach item $devices {
         lassign $item name kind dims source drain gate body
-        set right [device $row $name $kind $dims $source $drain $gate $body $x $top]
+        set right [device $channel $facing $name $kind $dims $source $drain $gate $body $x $edge]
         set x [expr {$right + $well_gap}]
     }
     return $top
 }
 
-# route one row's pins up to tracks in the channel above it, and return the channel top
-proc channel {row bottom} {
-    global pins tracks track_pitch channel_margin vertical_width
-    set nets {}
-    foreach pin $pins {
-        lassign $pin where net
-        if {$where eq $row && [lsearch $nets $net] < 0} {lappend nets $net}
+# pin columns of a row placed from x0, as net and x pairs
+proc columns {x0 devices} {
+    global well_gap
+    set found {}
+    set x $x0
+    foreach item $devices {
+        lassign $item name kind dims source drain gate body
+        lassign $dims w l
+        set li [expr {round($l * 200)}]
+        set cx [expr {$x + $li / 2 + 196}]
+        lappend found $source [expr {$cx - $li / 2 - 29}] $drain [expr {$cx + $li / 2 + 29}]
+        lappend found $gate $cx $body [expr {$cx - $li / 2 - 143}]
+        set x [expr {$cx + $li / 2 + 196 + $well_gap}]
     }
-    set y [expr {$bottom + $channel_margin}]
+    return $found
+}
+
+# shift a row that faces down until none of its columns meets a column from below on the way to its track
+# A column from below reaches up to its track and one from above down to its own, so two columns
+# closer than a via pad and a spacing may pass each other only where the upper track lies higher.
+proc clear_start {channel devices} {
+    global pins track_y
+    for {set x0 0} {$x0 < 4000} {incr x0 20} {
+        set clash 0
+        foreach {net x} [columns $x0 $devices] {
+            foreach pin $pins {
+                lassign $pin where other below
+                if {$where ne $channel} continue
+                if {abs($x - $below) < 100 && $track_y($channel,$net) <= $track_y($channel,$other)} {
+                    set clash 1
+                    break
+                }
+            }
+            if {$clash} break
+        }
+        if {!$clash} {return $x0}
+    }
+    error "no clear start for the row above channel $channel"
+}
+
+# list the nets of some rows once each
+proc nets_of {args} {
+    set nets {}
+    foreach devices $args {
+        foreach item $devices {
+            foreach net [lrange $item 3 6] {
+                if {[lsearch $nets $net] < 0} {lappend nets $net}
+            }
+        }
+    }
+    return $nets
+}
+
+# order nets so that a quiet one lies between two that move
+proc interleave {nets} {
+    global quiet
+    set calm {}
+    set moving {}
     foreach net $nets {
-        set track($net) $y
-        lappend tracks [list $net $y]
+        if {[lsearch $quiet $net] >= 0} {lappend calm $net} else {lappend moving $net}
+    }
+    set order {}
+    while {[llength $calm] || [llength $moving]} {
+        if {[llength $moving]} {
+            lappend order [lindex $moving 0]
+            set moving [lrange $moving 1 end]
+        }
+        if {[llength $calm]} {
+            lappend order [lindex $calm 0]
+            set calm [lrange $calm 1 end]
+        }
+    }
+    return $order
+}
+
+# give each net of a channel its track above bottom, and return the channel top
+proc tracks {channel bottom nets} {
+    global tracks track_y track_pitch channel_margin
+    set y [expr {$bottom + $channel_margin}]
+    foreach net [interleave $nets] {
+        set track_y($channel,$net) $y
+        lappend tracks [list $channel $net $y]
         set y [expr {$y + $track_pitch}]
     }
-    foreach pin $pins {
-        lassign $pin where net x pin_y
-        if {$where ne $row} continue
-        set half [expr {$vertical_width / 2}]
-        via1_at $x $pin_y
-        paint_box metal2 [expr {$x - $half}] $pin_y [expr {$x + $half}] $track($net)
-        via2_at $x $track($net)
-        lappend ::reach($net,$track($net)) $x
-    }
     return [expr {$y - $track_pitch + $channel_margin}]
+}
+
+# run every pin in metal2 to its track
+proc route {} {
+    global pins track_y vertical_width reach
+    set half [expr {$vertical_width / 2}]
+    foreach pin $pins {
+        lassign $pin channel net x y
+        set track $track_y($channel,$net)
+        via1_at $x $y
+        paint_box metal2 [expr {$x - $half}] $y [expr {$x + $half}] $track
+        via2_at $x $track
+        lappend reach($channel,$net) $x
+    }
 }
 
 # lay each track in metal3 out to its net's spine, and each spine in metal2 through its tracks
@@ -137,16 +216,19 @@ proc spines {x0 nets} {
         set spine($net) $x
         set x [expr {$x + $spine_pitch}]
     }
-    set low {}
-    set high {}
     foreach item $tracks {
-        lassign $item net y
-        set xs [lsort -integer $reach($net,$y)]
+        lassign $item channel net y
+        set xs [lsort -integer $reach($channel,$net)]
         set left [expr {[lindex $xs 0] - 40}]
-        paint_box metal3 $left [expr {$y - $track_width / 2}] [expr {$spine($net) + 40}] [expr {$y + $track_width / 2}]
-        via2_at $spine($net) $y
-        if {![info exists lowest($net)] || $y < $lowest($net)} {set lowest($net) $y}
-        if {![info exists highest($net)] || $y > $highest($net)} {set highest($net) $y}
+        if {[info exists spine($net)]} {
+            set right [expr {$spine($net) + 40}]
+            via2_at $spine($net) $y
+            if {![info exists lowest($net)] || $y < $lowest($net)} {set lowest($net) $y}
+            if {![info exists highest($net)] || $y > $highest($net)} {set highest($net) $y}
+        } else {
+            set right [expr {[lindex $xs end] + 40}]
+        }
+        paint_box metal3 $left [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
     }
     foreach net $nets {
         set half [expr {$spine_width / 2}]
@@ -157,66 +239,76 @@ proc spines {x0 nets} {
 
 set pins {}
 set tracks {}
+set quiet {vss vdd vref ibias tap ref feed load_source}
 
-# draw the NMOS loads and the cross-coupled pair
-set bottom 0
-set devices [list \
+# NMOS loads and the cross-coupled pair
+set loads [list \
     [list dummy_load_left nfet_01v8 $size(m3) vss vss vss vss] \
     [list m3 nfet_01v8 $size(m3) vss side1 side1 vss] \
     [list m7 nfet_01v8 $size(m7) vss side2 side1 vss] \
     [list m8 nfet_01v8 $size(m8) vss side1 side2 vss] \
     [list m5 nfet_01v8 $size(m5) vss side2 side2 vss] \
     [list dummy_load_right nfet_01v8 $size(m5) vss vss vss vss]]
-set top [row loads 0 $bottom $devices]
-set bottom [channel loads $top]
 
-# draw the output mirrors, the gain stage input and the inverter NMOS
-set devices [list \
+# input cross-quad, M2b and M1b below M1a and M2a, each half in its own well
+# The dummies sit in wells of their own on vdd, so that they add no well capacitance to tap or ref.
+set quad_low [list \
+    [list dummy_quad_low_left pfet_01v8_lvt $size(m2) vdd vdd vdd vdd] \
+    [list m2b pfet_01v8_lvt $size(m2) source side2 ibias ref] \
+    [list m1b pfet_01v8_lvt $size(m1) source side1 ibias tap] \
+    [list dummy_quad_low_right pfet_01v8_lvt $size(m1) vdd vdd vdd vdd]]
+set quad_high [list \
+    [list dummy_quad_high_left pfet_01v8_lvt $size(m1) vdd vdd vdd vdd] \
+    [list m1a pfet_01v8_lvt $size(m1) source side1 ibias tap] \
+    [list m2a pfet_01v8_lvt $size(m2) source side2 ibias ref] \
+    [list dummy_quad_high_right pfet_01v8_lvt $size(m2) vdd vdd vdd vdd]]
+
+# output mirrors between their dummies
+set mirrors [list \
     [list dummy_mirror_left nfet_01v8 $size(m4) vss vss vss vss] \
     [list m4 nfet_01v8 $size(m4) vss mirror side1 vss] \
     [list m6 nfet_01v8 $size(m6) vss pre side2 vss] \
-    [list dummy_mirror_right nfet_01v8 $size(m6) vss vss vss vss] \
-    [list m11 nfet_01v8 $size(m11) vss out pre vss] \
-    [list m13 nfet_01v8_lvt $size(m13) vss uv out vss]]
-set top [row mirrors 0 $bottom $devices]
-set bottom [channel mirrors $top]
+    [list dummy_mirror_right nfet_01v8 $size(m6) vss vss vss vss]]
 
-# draw the input cross-quad, M2b and M1b below M1a and M2a, each half in its own well
-set devices [list \
-    [list dummy_quad_ref_low pfet_01v8_lvt $size(m2) ref ref ref ref] \
-    [list m2b pfet_01v8_lvt $size(m2) source side2 ibias ref] \
-    [list m1b pfet_01v8_lvt $size(m1) source side1 ibias tap] \
-    [list dummy_quad_tap_low pfet_01v8_lvt $size(m1) tap tap tap tap]]
-set top [row quad_low 0 $bottom $devices]
-set bottom [channel quad_low $top]
-
-set devices [list \
-    [list dummy_quad_tap_high pfet_01v8_lvt $size(m1) tap tap tap tap] \
-    [list m1a pfet_01v8_lvt $size(m1) source side1 ibias tap] \
-    [list m2a pfet_01v8_lvt $size(m2) source side2 ibias ref] \
-    [list dummy_quad_ref_high pfet_01v8_lvt $size(m2) ref ref ref ref]]
-set top [row quad_high 0 $bottom $devices]
-set bottom [channel quad_high $top]
-
-# draw the vdd devices, the limiters beside the unity mirror between its dummies
-set devices [list \
+# limiters and the unity mirror between its dummies
+set supply [list \
     [list ms pfet_01v8_lvt $size(ms) vdd source ibias vdd] \
     [list m0s pfet_01v8_lvt $size(m0s) vdd feed ibias vdd] \
-    [list m12s pfet_01v8_lvt $size(m12s) vdd load_source ibias vdd] \
     [list dummy_unity_left pfet_01v8_lvt $size(m9) vdd vdd vdd vdd] \
     [list m9 pfet_01v8_lvt $size(m9) vdd mirror mirror vdd] \
     [list m10 pfet_01v8_lvt $size(m10) vdd pre mirror vdd] \
-    [list dummy_unity_right pfet_01v8_lvt $size(m10) vdd vdd vdd vdd] \
-    [list m14 pfet_01v8_lvt $size(m14) vdd uv out vdd]]
-set top [row supply 0 $bottom $devices]
-set bottom [channel supply $top]
+    [list dummy_unity_right pfet_01v8_lvt $size(m10) vdd vdd vdd vdd]]
 
-# draw the vref devices, the bias diode and the gain-stage load
-set devices [list \
+# bias diode, gain stage and inverter in one row, so that out and uv stay in one channel
+set gain [list \
     [list m0 pfet_01v8_lvt $size(m0) feed ibias ibias vref] \
-    [list m12 pfet_01v8_lvt $size(m12) load_source out ibias vref]]
-set top [row reference 0 $bottom $devices]
-set bottom [channel reference $top]
+    [list m12 pfet_01v8_lvt $size(m12) load_source out ibias vref] \
+    [list m12s pfet_01v8_lvt $size(m12s) vdd load_source ibias vdd] \
+    [list m14 pfet_01v8_lvt $size(m14) vdd uv out vdd] \
+    [list m13 nfet_01v8_lvt $size(m13) vss uv out vss] \
+    [list m11 nfet_01v8 $size(m11) vss out pre vss]]
+
+# stack the rows in facing pairs, each pair around one channel
+# The two quad rows and the mirror and supply rows sit back to back, one well gap apart.
+set y [row side up 0 0 $loads]
+set y [tracks side $y [nets_of $loads $quad_low]]
+set y [row side down [clear_start side $quad_low] $y $quad_low]
+set y [row output up 0 [expr {$y + $well_gap}] $quad_high]
+set y [tracks output $y [nets_of $quad_high $mirrors]]
+set y [row output down [clear_start output $mirrors] $y $mirrors]
+set y [row gain up 0 [expr {$y + $well_gap}] $supply]
+set y [tracks gain $y [nets_of $supply $gain]]
+set y [row gain down [clear_start gain $gain] $y $gain]
+route
+
+# find the nets that more than one channel carries
+foreach item $tracks {
+    incr count([lindex $item 1])
+}
+set shared {}
+foreach net {side1 vss side2 tap source ref mirror vdd pre ibias feed vref out load_source uv} {
+    if {[info exists count($net)] && $count($net) > 1} {lappend shared $net}
+}
 
 # join the channels on spines to the right of the widest row
 set right 0
@@ -224,25 +316,26 @@ foreach pin $pins {
     set x [lindex $pin 2]
     if {$x > $right} {set right $x}
 }
-set ports {vdd vss tap ref vref ibias uv}
-set nets $ports
-foreach item $tracks {
-    set net [lindex $item 0]
-    if {[lsearch $nets $net] < 0} {lappend nets $net}
-}
-array set spine [spines [expr {$right + 2000}] $nets]
+array set spine [spines [expr {$right + $spine_gap}] $shared]
 
-# label the ports on their spines
+# label the ports on their spines, or on their one track
 set index 1
-foreach net $ports {
-    set x $spine($net)
-    set y [lindex [lsort -integer [lmap item $tracks {lindex $item 1}]] end]
+foreach net {vdd vss tap ref vref ibias uv} {
+    set y {}
     foreach item $tracks {
-        lassign $item name track_y
-        if {$name eq $net && $track_y < $y} {set y $track_y}
+        lassign $item channel name track
+        if {$name eq $net && ($y eq {} || $track < $y)} {
+            set y $track
+            set where $channel
+        }
     }
-    box [expr {$x - 40}] [expr {$y + 60}] [expr {$x + 40}] [expr {$y + 100}]
-    label $net c metal2
+    if {[info exists spine($net)]} {
+        set x $spine($net)
+    } else {
+        set x [expr {[lindex [lsort -integer $reach($where,$net)] end] - 100}]
+    }
+    box [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+    label $net c metal3
     port make $index
     incr index
 }
