@@ -5,9 +5,11 @@ VENV := build/venv
 STAMP := $(VENV)/.installed
 CONFIG := signoff/frost_warden.toml
 CORNER ?= tt_27C_0v60
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup check demo signoff sim offset-corners clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot clean
 
 all: check
 
@@ -35,6 +37,15 @@ sim: $(STAMP)
 # offset samples at the slow and fast corners, outside CI
 offset-corners: $(STAMP)
 	signoff sim $(CONFIG) offset --corner ss_0C_0v54,ff_70C_0v66
+
+# draw the comparator core, cell views and GDS under build
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fw_core.tcl
+	test -s build/fw_core.mag -a -s build/fw_core.gds
+
+# plot of the drawn core
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/fw_core.gds doc/fw_core_layout.png
 
 # whole sign-off run
 signoff: $(STAMP)
