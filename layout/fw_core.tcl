@@ -57,7 +57,7 @@ proc via2_at {x y} {
 # A device that faces up has its pins at its top and its well top on edge, one that faces down the mirror image.
 # Terminal offsets are those of the kit's generator for nf 1 with the ring contacted on the left.
 proc device {channel facing name kind dims source drain gate body x edge} {
-    global pins
+    global pins placed
     lassign $dims w l
     set wi [expr {round($w * 200)}]
     set li [expr {round($l * 200)}]
@@ -78,6 +78,7 @@ proc device {channel facing name kind dims source drain gate body x edge} {
     box [expr {$cx - $li / 2 - 143}] [expr {$cy - $wi / 2 - $frame}] [expr {$cx - $li / 2 - 143}] [expr {$cy - $wi / 2 - $frame}]
     magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 guard 1 viagl 100
     lassign [box values] llx lly urx ury
+    set placed($name) [list $llx $lly $urx $ury]
     set cx [expr {($llx + $urx) / 2}]
     set cy [expr {($lly + $ury) / 2}]
     lappend pins [list $channel $source [expr {$cx - $li / 2 - 29}] [expr {$cy + $sign * ($wi / 2 - 60)}]]
