@@ -19,6 +19,14 @@ set size(m12s) {36 4}
 set size(m12) {45 7.5}
 set size(m13) {1 0.5}
 set size(m14) {1 2}
+set size(mc) {7 20}
+set size(md) {10 1}
+set size(ml) {1 1}
+set size(mip) {1 2}
+set size(min) {1 2}
+set size(mh) {2 0.5}
+set size(mu) {12 1}
+set size(ct) {16 16}
 
 # placement grid in internal units of 5 nm
 set well_gap 300
@@ -108,6 +116,34 @@ proc row {channel facing x0 bottom devices} {
     return $top
 }
 
+# place the timer capacitor with its lower left plate corner at x y, and note two metal2 pins below it
+# Metal3 must keep 1.34 um from the MIM layer, so the top-plate via3 and the bottom-plate stub sit
+# that far below and beside it.
+proc capacitor {channel name dims top_net bottom_net x y} {
+    global pins
+    lassign $dims w l
+    box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    lassign [box values] llx lly urx ury
+
+    # bring the top plate down on metal4 to a via3 and via2 below the plate
+    set tx [expr {$llx + 136}]
+    set ty [expr {$lly - 300}]
+    paint_box metal4 [expr {$tx - 50}] [expr {$lly + 100}] [expr {$tx + 50}] [expr {$ty - 50}]
+    paint_box metal3 [expr {$tx - 50}] [expr {$ty - 50}] [expr {$tx + 50}] [expr {$ty + 50}]
+    paint_box via3 [expr {$tx - 32}] [expr {$ty - 32}] [expr {$tx + 32}] [expr {$ty + 32}]
+    via2_at $tx $ty
+    lappend pins [list $channel $top_net $tx $ty metal2]
+
+    # bring the bottom plate out on a metal3 stub past its right edge
+    set bx [expr {$urx + 40}]
+    set by [expr {$lly - 260}]
+    paint_box metal3 [expr {$urx - 56}] [expr {$lly + 100}] [expr {$bx + 50}] [expr {$by - 40}]
+    via2_at $bx $by
+    lappend pins [list $channel $bottom_net $bx $by metal2]
+    return $urx
+}
+
 # pin columns of a row placed from x0, as net and x pairs
 proc columns {x0 devices} {
     global well_gap
@@ -130,7 +166,7 @@ proc columns {x0 devices} {
 # closer than a via pad and a spacing may pass each other only where the upper track lies higher.
 proc clear_start {channel devices} {
     global pins track_y
-    for {set x0 0} {$x0 < 4000} {incr x0 20} {
+    for {set x0 0} {$x0 < 20000} {incr x0 20} {
         set clash 0
         foreach {net x} [columns $x0 $devices] {
             foreach pin $pins {
@@ -200,9 +236,9 @@ proc route {} {
     global pins track_y vertical_width reach
     set half [expr {$vertical_width / 2}]
     foreach pin $pins {
-        lassign $pin channel net x y
+        lassign $pin channel net x y layer
         set track $track_y($channel,$net)
-        via1_at $x $y
+        if {$layer ne "metal2"} {via1_at $x $y}
         paint_box metal2 [expr {$x - $half}] $y [expr {$x + $half}] $track
         via2_at $x $track
         lappend reach($channel,$net) $x
@@ -240,7 +276,7 @@ proc spines {x0 nets} {
 
 set pins {}
 set tracks {}
-set quiet {vss vdd vref ibias tap ref feed load_source}
+set quiet {vss vdd vref ibias tap ref feed load_source timer}
 
 # NMOS loads and the cross-coupled pair
 set loads [list \
@@ -280,14 +316,21 @@ set supply [list \
     [list m10 pfet_01v8_lvt $size(m10) vdd pre mirror vdd] \
     [list dummy_unity_right pfet_01v8_lvt $size(m10) vdd vdd vdd vdd]]
 
-# bias diode, gain stage and inverter in one row, so that out and uv stay in one channel
+# bias diode, gain stage, inverter and power-up hold in one row, so that out and uv stay in one channel
 set gain [list \
     [list m0 pfet_01v8_lvt $size(m0) feed ibias ibias vref] \
     [list m12 pfet_01v8_lvt $size(m12) load_source out ibias vref] \
     [list m12s pfet_01v8_lvt $size(m12s) vdd load_source ibias vdd] \
     [list m14 pfet_01v8_lvt $size(m14) vdd uv out vdd] \
     [list m13 nfet_01v8_lvt $size(m13) vss uv out vss] \
-    [list m11 nfet_01v8 $size(m11) vss out pre vss]]
+    [list m11 nfet_01v8 $size(m11) vss out pre vss] \
+    [list mh nfet_01v8_lvt $size(mh) vss out hold vss] \
+    [list min nfet_01v8 $size(min) vss hold timer vss] \
+    [list mip pfet_01v8_lvt $size(mip) vdd hold timer vdd] \
+    [list ml pfet_01v8_lvt $size(ml) vdd timer hold vdd] \
+    [list mu pfet_01v8_lvt $size(mu) vdd uv timer vdd] \
+    [list md pfet_01v8_lvt $size(md) timer vss vdd vdd] \
+    [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd]]
 
 # stack the rows in facing pairs, each pair around one channel
 # The two quad rows and the mirror and supply rows sit back to back, one well gap apart.
@@ -299,7 +342,11 @@ set y [tracks output $y [nets_of $quad_high $mirrors]]
 set y [row output down [clear_start output $mirrors] $y $mirrors]
 set y [row gain up 0 [expr {$y + $well_gap}] $supply]
 set y [tracks gain $y [nets_of $supply $gain]]
-set y [row gain down [clear_start gain $gain] $y $gain]
+set gain_bottom $y
+set y [row gain down [clear_start gain $gain] $gain_bottom $gain]
+
+# place the timer capacitor beside the hold devices, its pins clear of the channel
+capacitor gain ct $size(ct) timer vss [expr {[lindex $placed(mc) 2] + 1000}] [expr {$gain_bottom + 700}]
 route
 
 # find the nets that more than one channel carries
@@ -307,7 +354,7 @@ foreach item $tracks {
     incr count([lindex $item 1])
 }
 set shared {}
-foreach net {side1 vss side2 tap source ref mirror vdd pre ibias feed vref out load_source uv} {
+foreach net {side1 vss side2 tap source ref mirror vdd pre ibias feed vref out load_source uv timer hold} {
     if {[info exists count($net)] && $count($net) > 1} {lappend shared $net}
 }
 
