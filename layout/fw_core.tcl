@@ -245,11 +245,22 @@ proc route {} {
     }
 }
 
+# tell whether a spine at x would pass within a via pad and a spacing of a pin column
+proc crowded {x} {
+    global pins
+    foreach pin $pins {
+        if {abs([lindex $pin 2] - $x) < 110} {return 1}
+    }
+    return 0
+}
+
 # lay each track in metal3 out to its net's spine, and each spine in metal2 through its tracks
 proc spines {x0 nets} {
     global tracks reach spine_pitch spine_width track_width
+    global pins
     set x $x0
     foreach net $nets {
+        while {[crowded $x]} {incr x 20}
         set spine($net) $x
         set x [expr {$x + $spine_pitch}]
     }
@@ -257,13 +268,13 @@ proc spines {x0 nets} {
         lassign $item channel net y
         set xs [lsort -integer $reach($channel,$net)]
         set left [expr {[lindex $xs 0] - 40}]
+        set right [expr {[lindex $xs end] + 40}]
         if {[info exists spine($net)]} {
-            set right [expr {$spine($net) + 40}]
+            set left [expr {min($left, $spine($net) - 40)}]
+            set right [expr {max($right, $spine($net) + 40)}]
             via2_at $spine($net) $y
             if {![info exists lowest($net)] || $y < $lowest($net)} {set lowest($net) $y}
             if {![info exists highest($net)] || $y > $highest($net)} {set highest($net) $y}
-        } else {
-            set right [expr {[lindex $xs end] + 40}]
         }
         paint_box metal3 $left [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
     }
@@ -343,6 +354,12 @@ set y [row output down [clear_start output $mirrors] $y $mirrors]
 set y [row gain up 0 [expr {$y + $well_gap}] $supply]
 set y [tracks gain $y [nets_of $supply $gain]]
 set gain_bottom $y
+
+# note the right end of the rows below the gain row, where the spines start
+set right 0
+foreach pin $pins {
+    set right [expr {max($right, [lindex $pin 2])}]
+}
 set y [row gain down [clear_start gain $gain] $gain_bottom $gain]
 
 # place the timer capacitor beside the hold devices, its pins clear of the channel
@@ -358,12 +375,8 @@ foreach net {side1 vss side2 tap source ref mirror vdd pre ibias feed vref out l
     if {[info exists count($net)] && $count($net) > 1} {lappend shared $net}
 }
 
-# join the channels on spines to the right of the widest row
-set right 0
-foreach pin $pins {
-    set x [lindex $pin 2]
-    if {$x > $right} {set right $x}
-}
+# join the channels on spines to the right of the rows below the gain row
+# The spines end in the gain channel, so they only have to keep clear of the gain row's pin columns.
 array set spine [spines [expr {$right + $spine_gap}] $shared]
 
 # label the ports on their spines, or on their one track
