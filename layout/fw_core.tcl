@@ -257,7 +257,6 @@ proc crowded {x} {
 # lay each track in metal3 out to its net's spine, and each spine in metal2 through its tracks
 proc spines {x0 nets} {
     global tracks reach spine_pitch spine_width track_width
-    global pins
     set x $x0
     foreach net $nets {
         while {[crowded $x]} {incr x 20}
