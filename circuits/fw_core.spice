@@ -12,9 +12,4 @@ xpre vdd vss tap ref ibias pre fw_preamp
 xgain vdd vss pre ibias vref out fw_gain
 xinv vdd vss out uv fw_inverter
 xhold vdd vss ibias out uv fw_hold
-
-* estimated wiring between blocks, removed once the core is drawn
-cpre pre vss 5f
-cout out vss 3f
-cbias ibias vss 10f
 .ends fw_core
