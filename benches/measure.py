@@ -296,6 +296,39 @@ def measure_function(plots):
     return {"works": 0 if faults else 1}
 
 
+# drain-source voltage of each device that must stay saturated at the trip, as (high node, low node)
+SATURATED = {
+    "m1a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
+    "m1b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
+    "m2a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side2"),
+    "m2b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side2"),
+    "m4": ("xdut.xcore.xpre.mirror", None),
+    "m6": ("xdut.xcore.pre", None),
+    "m10": ("vdd", "xdut.xcore.pre"),
+    "m12": ("xdut.xcore.xgain.load_source", "xdut.xcore.out"),
+}
+LIMITER_SOURCE = "xdut.xcore.xpre.source"
+GAIN_OUTPUT = "xdut.xcore.out"
+
+
+def measure_headroom(plots):
+    """Operating point where the gain-stage output falls through half VDD on the slow ramp."""
+    require_valid(plots)
+    plot = plots[0]
+    time = plot["time"]
+    mask = window_mask(plot, 1)
+    when = one_crossing(plot, mask, GAIN_OUTPUT, plot["vdd"] / 2, "fall")
+
+    def node(name):
+        return 0.0 if name is None else value_at(time, plot[name], when)
+
+    drops = {device: node(high) - node(low) for device, (high, low) in SATURATED.items()}
+    figures = {"vb": node("ibias"), "headroom": min(drops.values()),
+               "limiter_drop": node("vdd") - node(LIMITER_SOURCE)}
+    figures.update({f"vds_{device}": drop for device, drop in drops.items()})
+    return figures
+
+
 def measure_alpha(plots):
     """Square root of the product of the far-to-near swing ratios, each side driven in turn."""
     if len(plots) != 3:
@@ -324,6 +357,7 @@ MEASURES = {
     "offset": (measure_offset, ["offset.raw", "offset_nodes.raw"]),
     "current": (measure_current, ["current.raw", "current_nodes.raw"]),
     "function": (measure_function, ["function.raw", "function_nodes.raw"]),
+    "headroom": (measure_headroom, ["headroom.raw", "headroom_nodes.raw"]),
     "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
 }
 

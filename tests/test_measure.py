@@ -298,3 +298,103 @@ def test_alpha_refuses_transient_record(tmp_path, capsys):
     code, figures, output = run_bench(tmp_path, "alpha", [operating, transient, transient], capsys)
     assert code != 0 and not figures
     assert "not an AC record" in output
+
+
+HEADROOM_NODES = {"source": "xdut.xcore.xpre.source", "side1": "xdut.xcore.xpre.side1",
+                  "side2": "xdut.xcore.xpre.side2", "mirror": "xdut.xcore.xpre.mirror", "pre": "xdut.xcore.pre",
+                  "load_source": "xdut.xcore.xgain.load_source", "out": "xdut.xcore.out"}
+
+
+def headroom_vectors(levels, crossing=10e-3):
+    """Trip-bench record whose gain output falls through VDD/2 at crossing, with levels held there.
+
+    Every internal node drifts 5 mV/ms, so a reading taken 1 ms off the crossing is off by 5 mV.
+    """
+    vectors = trip_vectors(1.2, 1.25)
+    time = vectors["time"]
+    drift = (time - crossing) * 5.0
+    for key, name in HEADROOM_NODES.items():
+        vectors[name] = levels[key] + drift
+    vectors["xdut.xcore.out"] = np.clip(VDD / 2 - (time - crossing) * 100.0, 0.0, VDD)
+    vectors["ibias"] = 0.2 + drift
+    return vectors
+
+
+HEADROOM_LEVELS = {"source": 0.55, "side1": 0.35, "side2": 0.30, "mirror": 0.25, "pre": 0.40,
+                   "load_source": 0.52, "out": VDD / 2}
+
+
+def test_headroom_known_answer(tmp_path, capsys):
+    print("headroom with M10 the least saturated, 0.2 V, read at the crossing")
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    code, figures, _ = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["vb"][0] == pytest.approx(0.2, abs=1e-3)
+    assert figures["vds_m1a"][0] == pytest.approx(0.20, abs=1e-3)
+    assert figures["vds_m2b"][0] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vds_m4"][0] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vds_m6"][0] == pytest.approx(0.40, abs=1e-3)
+    assert figures["vds_m12"][0] == pytest.approx(0.22, abs=1e-3)
+    assert figures["headroom"][0] == pytest.approx(0.20, abs=1e-3)
+    assert figures["limiter_drop"][0] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [("m10", "m4"), ("m4", "m10")])
+def test_headroom_picks_the_least_in_both_orders(tmp_path, capsys, low, high):
+    print(f"headroom with {low} at 0.12 V and {high} at 0.15 V")
+    levels = dict(HEADROOM_LEVELS, side1=0.30, side2=0.30, load_source=0.50)
+    levels["mirror"] = 0.12 if low == "m4" else 0.15
+    levels["pre"] = VDD - (0.12 if low == "m10" else 0.15)
+    vectors = headroom_vectors(levels)
+    code, figures, _ = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures[f"vds_{low}"][0] == pytest.approx(0.12, abs=1e-3)
+    assert figures[f"vds_{high}"][0] == pytest.approx(0.15, abs=1e-3)
+    assert figures["headroom"][0] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_headroom_reads_pair_and_load_signs(tmp_path, capsys):
+    print("headroom with the pair and M12 nodes swapped gives negative drops")
+    levels = dict(HEADROOM_LEVELS, source=0.30, side1=0.35, load_source=0.20)
+    vectors = headroom_vectors(levels)
+    code, figures, _ = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["vds_m1b"][0] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["vds_m12"][0] == pytest.approx(-0.10, abs=1e-3)
+    assert figures["headroom"][0] == pytest.approx(-0.10, abs=1e-3)
+    assert figures["limiter_drop"][0] == pytest.approx(0.30, abs=1e-3)
+
+
+def test_headroom_without_gain_crossing_gives_no_figure(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    vectors["xdut.xcore.out"] = np.full_like(vectors["time"], VDD)
+    code, figures, output = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "0 fall crossings of xdut.xcore.out" in output
+
+
+def test_headroom_missing_node_fails(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    del vectors["xdut.xcore.xgain.load_source"]
+    code, figures, output = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "no vector xdut.xcore.xgain.load_source" in output
+
+
+def test_headroom_missing_record_fails(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    write_raw(tmp_path / "headroom.raw", vectors)
+    code = measure.main(["headroom", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "no raw file" in capsys.readouterr().out
+
+
+def test_headroom_garbled_record_fails(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    write_raw(tmp_path / "headroom.raw", vectors)
+    write_raw(tmp_path / "headroom_nodes.raw", nodes_of(vectors))
+    text = (tmp_path / "headroom.raw").read_text()
+    (tmp_path / "headroom.raw").write_text(text[: len(text) * 2 // 3])
+    code = measure.main(["headroom", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "cut short" in capsys.readouterr().out
