@@ -286,14 +286,20 @@ def measure_current(plots, states=6):
 
 
 def measure_function(plots):
-    """1 when uv is right in every phase with one edge per crossing; no figure for an unphysical record."""
+    """1 when uv is right in every phase with one edge per crossing, and VSTOR at each ramp's edge."""
     problems = [problem for plot in plots for problem in node_problems(plot)] + bias_problems(plots[0])
     if problems:
         raise MeasureError("state check failed: " + "; ".join(problems[:4]))
     faults = output_problems(plots[0])
     for fault in faults:
         print(f"function fault: {fault}")
-    return {"works": 0 if faults else 1}
+    figures = {"works": 0 if faults else 1}
+
+    # read the trips of the 1 V/ms ramps, which mismatch moves while works stays at 1
+    if not faults:
+        figures["falling_vstor"] = trip_at(plots[0], 1, "rise")
+        figures["rising_vstor"] = trip_at(plots[0], 2, "fall")
+    return figures
 
 
 # drain-source voltage of each device that must stay saturated at the trip, as (high node, low node)

@@ -221,14 +221,43 @@ def function_vectors(extra_edge=False):
     edges = [(1.35e-3, 1), (2.55e-3, 0), (4.24e-3, 1), (7.15e-3, 0)]
     if extra_edge:
         edges = sorted(edges + [(4.30e-3, 0), (4.35e-3, 1)])
-    return step_record(time, np.full_like(time, 1.0), edges, expect, np.zeros_like(time))
+    vstor = np.interp(time, [0, 3.6e-3, 5.4e-3, 5.9e-3, 7.7e-3, 8.2e-3], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    window = np.zeros_like(time)
+    window[(time >= 3.6e-3) & (time < 5.4e-3)] = 1
+    window[(time >= 5.9e-3) & (time < 7.7e-3)] = 2
+    return step_record(time, vstor, edges, expect, window)
 
 
 def test_function_passes_clean_record(tmp_path, capsys):
-    print("function record with one edge per crossing")
+    print("function record with one edge per crossing, uv rising at VSTOR 1.16 V and falling at 1.25 V")
     vectors = function_vectors()
     code, figures, _ = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
     assert code == 0 and figures["works"] == [1]
+    assert figures["falling_vstor"][0] == pytest.approx(1.16, abs=2e-3)
+    assert figures["rising_vstor"][0] == pytest.approx(1.25, abs=2e-3)
+
+
+@pytest.mark.parametrize("falling, rising", [(1.10, 1.30), (1.30, 1.10)])
+def test_function_trips_follow_their_edges(tmp_path, capsys, falling, rising):
+    print(f"function record with uv rising at VSTOR {falling} V and falling at {rising} V")
+    vectors = function_vectors()
+    time = vectors["time"]
+    uv = np.zeros_like(time)
+    for when, level in [(1.35e-3, 1), (2.55e-3, 0), (3.6e-3 + (1.8 - falling) / 1e3, 1), (5.9e-3 + rising / 1e3, 0)]:
+        uv = np.where(time >= when, level * VDD, uv)
+    vectors["uv"] = uv
+    code, figures, _ = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["works"] == [1]
+    assert figures["falling_vstor"][0] == pytest.approx(falling, abs=2e-3)
+    assert figures["rising_vstor"][0] == pytest.approx(rising, abs=2e-3)
+
+
+def test_function_without_windows_fails(tmp_path, capsys):
+    vectors = function_vectors()
+    vectors["mark_window"] = np.zeros_like(vectors["time"])
+    code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "no window 1" in output
 
 
 def test_function_counts_a_glitch(tmp_path, capsys):
@@ -236,6 +265,7 @@ def test_function_counts_a_glitch(tmp_path, capsys):
     vectors = function_vectors(extra_edge=True)
     code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
     assert code == 0 and figures["works"] == [0]
+    assert "falling_vstor" not in figures
     assert "3 edges" in output
 
 
