@@ -5,9 +5,12 @@ VENV := build/venv
 STAMP := $(VENV)/.installed
 CONFIG := signoff/frost_warden.toml
 CORNER ?= tt_27C_0v60
+BLOCKS := benches/blocks/blocks.toml
+TABLE_CORNERS := tt_27C_0v60,ss_0C_0v54,ff_70C_0v66
+CROSSINGS := ss_0C_0v54,ff_70C_0v54,ss_0C_0v54_res_low,ff_70C_0v66_res_high
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup check demo signoff sim offset-corners clean
+.PHONY: all setup check demo signoff sim offset-corners blocks crossings clean
 
 all: check
 
@@ -35,6 +38,20 @@ sim: $(STAMP)
 # offset samples at the slow and fast corners, outside CI
 offset-corners: $(STAMP)
 	signoff sim $(CONFIG) offset --corner ss_0C_0v54,ff_70C_0v66
+
+# block decks of the design notes at the three corners, schematic, outside CI
+blocks: $(STAMP)
+	mkdir -p build/blocks
+	for bench in bias low_tap gain divider; do \
+		signoff sim $(BLOCKS) $$bench --corner $(TABLE_CORNERS) --schematic --samples 0 | tee build/blocks/$$bench.log || exit 1; \
+	done
+
+# shortest bench of each block at the crossings, schematic, outside CI
+crossings: $(STAMP)
+	mkdir -p build/crossings
+	for bench in bias alpha gain divider function; do \
+		signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) --schematic --samples 0 | tee build/crossings/$$bench.log || exit 1; \
+	done
 
 # whole sign-off run
 signoff: $(STAMP)
