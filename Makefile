@@ -46,10 +46,10 @@ blocks: $(STAMP)
 		signoff sim $(BLOCKS) $$bench --corner $(TABLE_CORNERS) --schematic --samples 0 | tee build/blocks/$$bench.log || exit 1; \
 	done
 
-# shortest bench of each block at the crossings, schematic, outside CI
+# shortest bench of each block, then the headroom, trip and delay rows, at the crossings, schematic, outside CI
 crossings: $(STAMP)
 	mkdir -p build/crossings
-	for bench in bias alpha gain divider function; do \
+	for bench in bias alpha gain divider function headroom trip delay; do \
 		signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) --schematic --samples 0 | tee build/crossings/$$bench.log || exit 1; \
 	done
 
