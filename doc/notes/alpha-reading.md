@@ -1,15 +1,20 @@
 # Alpha reading with a shared source node
 
-Once the two pair sides shared one source node, the alpha bench read 0.906 at tt and 0.932 at ff, while the gm ratios of M7 to M3 and M8 to M5 stayed near 0.75.
+Once the two pair sides shared one source node, an alpha bench that drove one input read well above the gm ratios of the cross-coupled pair to the diode loads, which stay near 0.75.
 
 ## Cause
 
-The bench drove one input and took the ratio of the far to the near internal node swing. That ratio equals gm7/gm5 only when the two side currents are independent. With a shared source, part of a one-sided input drive reaches the other side as common mode, so the ratio read alpha plus a common-mode term.
+That bench drove one input and took the ratio of the far to the near internal node swing. That ratio equals gm7/gm5 only when the two side currents are independent. With a shared source, part of a one-sided input drive reaches the other side as common mode, so the ratio read alpha plus a common-mode term.
 
 ## Fix
 
-The bench now injects an AC current into each internal node in turn (`side1`, then `side2`). The pair currents do not respond to a drain-side injection, so the far to near ratio is exactly gm7/gm5 on one side and gm8/gm3 on the other, and their geometric mean is the square root of the latch loop gain. It reads 0.734 at tt.
+The alpha bench now injects an AC current into each internal node in turn (`side1`, then `side2`). The pair currents do not respond to a drain-side injection, so the far to near ratio is exactly gm7/gm5 on one side and gm8/gm3 on the other, and their geometric mean is the square root of the latch loop gain.
+
+| Figure | tt 27 C 0.60 V | ss 0 C 0.54 V | ff 70 C 0.66 V | Deck |
+|---|---|---|---|---|
+| gm7/gm5 and gm8/gm3 | 0.748 | 0.746 | 0.749 | bias block deck |
+| alpha | 0.734 | 0.724 | 0.735 | alpha bench |
 
 ## Runs
 
-The readings come from the alpha bench (`signoff sim signoff/frost_warden.toml alpha`, schematic) before and after the change, and the gm ratios from a block run of the preamplifier outside the project's benches (schematic, deck not kept).
+The gm ratios come from `benches/blocks/bias.spice` (`make blocks`, schematic), and alpha from the alpha bench (`signoff sim signoff/frost_warden.toml alpha`, schematic). The one-sided bench was not committed, so its readings are not quoted.

@@ -1,6 +1,6 @@
 # Output inverter too slow when slow and cold
 
-With M13 as a 1/0.5 nfet_01v8 and M14 as a 1/1 pfet_01v8_lvt, the falling edge of `uv` took 3.07 us at ss, 0 C and 0.54 V, and the inverter leaked 1.9 nA at ff and 70 C.
+With M13 as a 1/0.5 nfet_01v8 and M14 as a 1/1 pfet_01v8_lvt, the falling edge of `uv` was slow at ss, 0 C and 0.54 V, and the inverter leaked close to 2 nA at ff and 70 C.
 
 ## Cause
 
@@ -8,8 +8,16 @@ A standard-threshold NMOS at 0.54 V of gate drive sits deep in weak inversion wh
 
 ## Fix
 
-M13 is an nfet_01v8_lvt (2.49 us at the same corner) and M14 is 2 um long, which cuts its leakage to 0.42 nA at ff and 70 C.
+M13 is an nfet_01v8_lvt and M14 is 2 um long.
+
+| Figure | Corner | First cut (nfet_01v8 M13, 1 um M14) | As built |
+|---|---|---|---|
+| Falling edge of `uv` after `pre` crosses the threshold | ss 0 C 0.54 V | 4.68 us | 3.76 us |
+| Falling edge of `uv` after `pre` crosses the threshold | tt 27 C 0.60 V | 3.88 us | 3.38 us |
+| Supply current, input high (M14 off) | ff 70 C 0.66 V | 1.99 nA | 0.41 nA |
+
+The delay is taken from `pre` crossing the gain-stage threshold to `uv` falling through half VDD, with `pre` ramped down at 10 mV/us through 1 MOhm.
 
 ## Runs
 
-The delays and leakages come from block runs of the gain stage and inverter, with `pre` ramped through 1 MOhm, outside the project's benches (schematic, decks not kept).
+The figures come from `benches/blocks/gain.spice` (`make blocks`, schematic), which drives a gain stage and inverter of each kind, each chain from its own bias diode, and holds an inverter of each kind on its own supply for the leakage.
