@@ -19,4 +19,4 @@ One shared limiter Ms (72/4, six times M0s) feeds a common source node for both 
 
 ## Runs
 
-The shared-limiter figures come from the offset, supply and delay benches on the present circuits (`signoff sim signoff/frost_warden.toml BENCH` at each corner, schematic, and `make crossings` for the delay at ss), and the drop across Ms from `benches/blocks/bias.spice` (`make blocks`, schematic). The circuit with per-side limiters was not committed, so its figures are not quoted.
+The shared-limiter figures come from the offset, supply and delay benches on the present circuits (`signoff sim signoff/frost_warden.toml BENCH` at the three corners, schematic), and the drop across Ms from `benches/blocks/bias.spice` (`make blocks`, schematic). The circuit with per-side limiters was not committed, so its figures are not quoted.
