@@ -302,7 +302,7 @@ def measure_function(plots):
     return figures
 
 
-# drain-source voltage of each device that must stay saturated at the trip, as (high node, low node)
+# nodes across each device that must stay saturated at the trip, high then low (None is ground)
 SATURATED = {
     "m1a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
     "m1b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),

@@ -34,7 +34,7 @@ save v(ibias) v(vb_narrow) v(vdd) v(xdut.xpre.source)
 tran 10u 3m
 let last = length(time) - 1
 
-* bias pin, pair current a side in nA, body to gate transconductance of M1a
+* read vb, the pair current a side (nA) and gmb/gm of M1a
 let vb = v(ibias)[last]
 let pair_current = 1e9 * (@m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let pair_current_side2 = 1e9 * (@m.xdut.xpre.xm2a.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xpre.xm2b.msky130_fd_pr__pfet_01v8_lvt[id][last])
@@ -42,7 +42,7 @@ let gmb_over_gm = @m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[gmbs][last] / @
 let vb_m0_wl1 = v(vb_narrow)[last]
 let limiter_drop = v(vdd)[last] - v(xdut.xpre.source)[last]
 
-* cross-coupled to diode transconductance on each side
+* compare the cross-coupled pair with the diode loads
 let gm7_over_gm5 = @m.xdut.xpre.xm7.msky130_fd_pr__nfet_01v8[gm][last] / @m.xdut.xpre.xm5.msky130_fd_pr__nfet_01v8[gm][last]
 let gm8_over_gm3 = @m.xdut.xpre.xm8.msky130_fd_pr__nfet_01v8[gm][last] / @m.xdut.xpre.xm3.msky130_fd_pr__nfet_01v8[gm][last]
 print vb vb_m0_wl1 pair_current pair_current_side2 gmb_over_gm limiter_drop gm7_over_gm5 gm8_over_gm3

@@ -108,7 +108,7 @@ meas tran leak_high_amps find i(vleak) at=0.99m
 meas tran leak_low_amps find i(vleak_low) at=0.99m
 meas tran leak_first_amps find i(vleak_first) at=0.99m
 
-* delays in us, leakages in nA
+* convert delays to us and leakages to nA
 let uv_fall_delay = 1e6 * (uv_falls - pre_falls)
 let uv_rise_delay = 1e6 * (uv_rises - pre_rises)
 let first_cut_fall_delay = 1e6 * (first_uv_falls - first_pre_falls)

@@ -22,7 +22,7 @@ save v(tap) v(vdd) v(xdut.pre) v(xdut.xpre.source)
 tran 10u 3m
 let last = length(time) - 1
 
-* channel currents in nA, and the M1 well current, which leaves only through the pull-down
+* read the channel currents (nA) and the M1 well current, which leaves only through the pull-down
 let m1_channel = 1e9 * (@m.xdut.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let m2_channel = 1e9 * (@m.xdut.xpre.xm2a.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xpre.xm2b.msky130_fd_pr__pfet_01v8_lvt[id][last])
 let limiter_current = 1e9 * @m.xdut.xpre.xms.msky130_fd_pr__pfet_01v8_lvt[id][last]
