@@ -7,9 +7,12 @@ CONFIG := signoff/frost_warden.toml
 CORNER ?= tt_27C_0v60
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+BLOCKS := benches/blocks/blocks.toml
+TABLE_CORNERS := tt_27C_0v60,ss_0C_0v54,ff_70C_0v66
+CROSSINGS := ss_0C_0v54,ff_70C_0v54,ss_0C_0v54_res_low,ff_70C_0v66_res_high
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings clean
 
 all: check
 
@@ -46,6 +49,20 @@ layout:
 # plot of the drawn core
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/fw_core.gds doc/fw_core_layout.png
+
+# block decks of the design notes at the three corners, schematic, outside CI
+blocks: $(STAMP)
+	mkdir -p build/blocks
+	for bench in bias low_tap gain divider; do \
+		signoff sim $(BLOCKS) $$bench --corner $(TABLE_CORNERS) --schematic --samples 0 | tee build/blocks/$$bench.log || exit 1; \
+	done
+
+# shortest bench of each block, then the headroom, trip and delay rows, at the crossings, schematic, outside CI
+crossings: $(STAMP)
+	mkdir -p build/crossings
+	for bench in bias alpha gain divider function headroom trip delay; do \
+		signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) --schematic --samples 0 | tee build/crossings/$$bench.log || exit 1; \
+	done
 
 # whole sign-off run
 signoff: $(STAMP)

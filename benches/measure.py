@@ -286,14 +286,53 @@ def measure_current(plots, states=6):
 
 
 def measure_function(plots):
-    """1 when uv is right in every phase with one edge per crossing; no figure for an unphysical record."""
+    """1 when uv is right in every phase with one edge per crossing, and VSTOR at each ramp's edge."""
     problems = [problem for plot in plots for problem in node_problems(plot)] + bias_problems(plots[0])
     if problems:
         raise MeasureError("state check failed: " + "; ".join(problems[:4]))
     faults = output_problems(plots[0])
     for fault in faults:
         print(f"function fault: {fault}")
-    return {"works": 0 if faults else 1}
+    figures = {"works": 0 if faults else 1}
+
+    # read the trips of the 1 V/ms ramps, which mismatch moves while works stays at 1
+    if not faults:
+        figures["falling_vstor"] = trip_at(plots[0], 1, "rise")
+        figures["rising_vstor"] = trip_at(plots[0], 2, "fall")
+    return figures
+
+
+# nodes across each device that must stay saturated at the trip, high then low (None is ground)
+SATURATED = {
+    "m1a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
+    "m1b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
+    "m2a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side2"),
+    "m2b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side2"),
+    "m4": ("xdut.xcore.xpre.mirror", None),
+    "m6": ("xdut.xcore.pre", None),
+    "m10": ("vdd", "xdut.xcore.pre"),
+    "m12": ("xdut.xcore.xgain.load_source", "xdut.xcore.out"),
+}
+LIMITER_SOURCE = "xdut.xcore.xpre.source"
+GAIN_OUTPUT = "xdut.xcore.out"
+
+
+def measure_headroom(plots):
+    """Operating point where the gain-stage output falls through half VDD on the slow ramp."""
+    require_valid(plots)
+    plot = plots[0]
+    time = plot["time"]
+    mask = window_mask(plot, 1)
+    when = one_crossing(plot, mask, GAIN_OUTPUT, plot["vdd"] / 2, "fall")
+
+    def node(name):
+        return 0.0 if name is None else value_at(time, plot[name], when)
+
+    drops = {device: node(high) - node(low) for device, (high, low) in SATURATED.items()}
+    figures = {"vb": node("ibias"), "headroom": min(drops.values()),
+               "limiter_drop": node("vdd") - node(LIMITER_SOURCE)}
+    figures.update({f"vds_{device}": drop for device, drop in drops.items()})
+    return figures
 
 
 POWERED = 0.5
@@ -389,6 +428,7 @@ MEASURES = {
     "current": (measure_current, ["current.raw", "current_nodes.raw"]),
     "function": (measure_function, ["function.raw", "function_nodes.raw"]),
     "startup": (measure_startup, ["startup.raw", "startup_nodes.raw"]),
+    "headroom": (measure_headroom, ["headroom.raw", "headroom_nodes.raw"]),
     "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
 }
 

@@ -221,14 +221,43 @@ def function_vectors(extra_edge=False):
     edges = [(1.35e-3, 1), (2.55e-3, 0), (4.24e-3, 1), (7.15e-3, 0)]
     if extra_edge:
         edges = sorted(edges + [(4.30e-3, 0), (4.35e-3, 1)])
-    return step_record(time, np.full_like(time, 1.0), edges, expect, np.zeros_like(time))
+    vstor = np.interp(time, [0, 3.6e-3, 5.4e-3, 5.9e-3, 7.7e-3, 8.2e-3], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    window = np.zeros_like(time)
+    window[(time >= 3.6e-3) & (time < 5.4e-3)] = 1
+    window[(time >= 5.9e-3) & (time < 7.7e-3)] = 2
+    return step_record(time, vstor, edges, expect, window)
 
 
 def test_function_passes_clean_record(tmp_path, capsys):
-    print("function record with one edge per crossing")
+    print("function record with one edge per crossing, uv rising at VSTOR 1.16 V and falling at 1.25 V")
     vectors = function_vectors()
     code, figures, _ = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
     assert code == 0 and figures["works"] == [1]
+    assert figures["falling_vstor"][0] == pytest.approx(1.16, abs=2e-3)
+    assert figures["rising_vstor"][0] == pytest.approx(1.25, abs=2e-3)
+
+
+@pytest.mark.parametrize("falling, rising", [(1.10, 1.30), (1.30, 1.10)])
+def test_function_trips_follow_their_edges(tmp_path, capsys, falling, rising):
+    print(f"function record with uv rising at VSTOR {falling} V and falling at {rising} V")
+    vectors = function_vectors()
+    time = vectors["time"]
+    uv = np.zeros_like(time)
+    for when, level in [(1.35e-3, 1), (2.55e-3, 0), (3.6e-3 + (1.8 - falling) / 1e3, 1), (5.9e-3 + rising / 1e3, 0)]:
+        uv = np.where(time >= when, level * VDD, uv)
+    vectors["uv"] = uv
+    code, figures, _ = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["works"] == [1]
+    assert figures["falling_vstor"][0] == pytest.approx(falling, abs=2e-3)
+    assert figures["rising_vstor"][0] == pytest.approx(rising, abs=2e-3)
+
+
+def test_function_without_windows_fails(tmp_path, capsys):
+    vectors = function_vectors()
+    vectors["mark_window"] = np.zeros_like(vectors["time"])
+    code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "no window 1" in output
 
 
 def test_function_counts_a_glitch(tmp_path, capsys):
@@ -236,6 +265,7 @@ def test_function_counts_a_glitch(tmp_path, capsys):
     vectors = function_vectors(extra_edge=True)
     code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
     assert code == 0 and figures["works"] == [0]
+    assert "falling_vstor" not in figures
     assert "3 edges" in output
 
 
@@ -298,3 +328,103 @@ def test_alpha_refuses_transient_record(tmp_path, capsys):
     code, figures, output = run_bench(tmp_path, "alpha", [operating, transient, transient], capsys)
     assert code != 0 and not figures
     assert "not an AC record" in output
+
+
+HEADROOM_NODES = {"source": "xdut.xcore.xpre.source", "side1": "xdut.xcore.xpre.side1",
+                  "side2": "xdut.xcore.xpre.side2", "mirror": "xdut.xcore.xpre.mirror", "pre": "xdut.xcore.pre",
+                  "load_source": "xdut.xcore.xgain.load_source", "out": "xdut.xcore.out"}
+
+
+def headroom_vectors(levels, crossing=10e-3):
+    """Trip-bench record whose gain output falls through VDD/2 at crossing, with levels held there.
+
+    Every internal node drifts 5 mV/ms, so a reading taken 1 ms off the crossing is off by 5 mV.
+    """
+    vectors = trip_vectors(1.2, 1.25)
+    time = vectors["time"]
+    drift = (time - crossing) * 5.0
+    for key, name in HEADROOM_NODES.items():
+        vectors[name] = levels[key] + drift
+    vectors["xdut.xcore.out"] = np.clip(VDD / 2 - (time - crossing) * 100.0, 0.0, VDD)
+    vectors["ibias"] = 0.2 + drift
+    return vectors
+
+
+HEADROOM_LEVELS = {"source": 0.55, "side1": 0.35, "side2": 0.30, "mirror": 0.25, "pre": 0.40,
+                   "load_source": 0.52, "out": VDD / 2}
+
+
+def test_headroom_known_answer(tmp_path, capsys):
+    print("headroom with M10 the least saturated, 0.2 V, read at the crossing")
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    code, figures, _ = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["vb"][0] == pytest.approx(0.2, abs=1e-3)
+    assert figures["vds_m1a"][0] == pytest.approx(0.20, abs=1e-3)
+    assert figures["vds_m2b"][0] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vds_m4"][0] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vds_m6"][0] == pytest.approx(0.40, abs=1e-3)
+    assert figures["vds_m12"][0] == pytest.approx(0.22, abs=1e-3)
+    assert figures["headroom"][0] == pytest.approx(0.20, abs=1e-3)
+    assert figures["limiter_drop"][0] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [("m10", "m4"), ("m4", "m10")])
+def test_headroom_picks_the_least_in_both_orders(tmp_path, capsys, low, high):
+    print(f"headroom with {low} at 0.12 V and {high} at 0.15 V")
+    levels = dict(HEADROOM_LEVELS, side1=0.30, side2=0.30, load_source=0.50)
+    levels["mirror"] = 0.12 if low == "m4" else 0.15
+    levels["pre"] = VDD - (0.12 if low == "m10" else 0.15)
+    vectors = headroom_vectors(levels)
+    code, figures, _ = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures[f"vds_{low}"][0] == pytest.approx(0.12, abs=1e-3)
+    assert figures[f"vds_{high}"][0] == pytest.approx(0.15, abs=1e-3)
+    assert figures["headroom"][0] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_headroom_reads_pair_and_load_signs(tmp_path, capsys):
+    print("headroom with the pair and M12 nodes swapped gives negative drops")
+    levels = dict(HEADROOM_LEVELS, source=0.30, side1=0.35, load_source=0.20)
+    vectors = headroom_vectors(levels)
+    code, figures, _ = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["vds_m1b"][0] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["vds_m12"][0] == pytest.approx(-0.10, abs=1e-3)
+    assert figures["headroom"][0] == pytest.approx(-0.10, abs=1e-3)
+    assert figures["limiter_drop"][0] == pytest.approx(0.30, abs=1e-3)
+
+
+def test_headroom_without_gain_crossing_gives_no_figure(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    vectors["xdut.xcore.out"] = np.full_like(vectors["time"], VDD)
+    code, figures, output = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "0 fall crossings of xdut.xcore.out" in output
+
+
+def test_headroom_missing_node_fails(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    del vectors["xdut.xcore.xgain.load_source"]
+    code, figures, output = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "no vector xdut.xcore.xgain.load_source" in output
+
+
+def test_headroom_missing_record_fails(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    write_raw(tmp_path / "headroom.raw", vectors)
+    code = measure.main(["headroom", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "no raw file" in capsys.readouterr().out
+
+
+def test_headroom_garbled_record_fails(tmp_path, capsys):
+    vectors = headroom_vectors(HEADROOM_LEVELS)
+    write_raw(tmp_path / "headroom.raw", vectors)
+    write_raw(tmp_path / "headroom_nodes.raw", nodes_of(vectors))
+    text = (tmp_path / "headroom.raw").read_text()
+    (tmp_path / "headroom.raw").write_text(text[: len(text) * 2 // 3])
+    code = measure.main(["headroom", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "cut short" in capsys.readouterr().out
