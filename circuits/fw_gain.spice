@@ -2,8 +2,8 @@
 
 .subckt fw_gain vdd vss pre vb vref out
 
-* W/L 16, low gate voltage keeps M10 saturated
-XM11 out pre vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt W/L 16, low threshold for M10 headroom, 4 um2 to unload pre
+XM11 out pre vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 3 x M0s in width, same L
 XM12s load_source vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
