@@ -6,10 +6,10 @@
 XMs source vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
 
 * input halves, 169 um2 each for offset, a side is three times M0
-XM1a side1 vb source tap sky130_fd_pr__pfet_01v8_lvt w=22.5 l=7.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XM1b side1 vb source tap sky130_fd_pr__pfet_01v8_lvt w=22.5 l=7.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XM2a side2 vb source ref sky130_fd_pr__pfet_01v8_lvt w=22.5 l=7.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XM2b side2 vb source ref sky130_fd_pr__pfet_01v8_lvt w=22.5 l=7.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XM1a side1 vb source tap sky130_fd_pr__pfet_01v8_lvt w=35.6 l=4.75 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
+XM1b side1 vb source tap sky130_fd_pr__pfet_01v8_lvt w=35.6 l=4.75 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
+XM2a side2 vb source ref sky130_fd_pr__pfet_01v8_lvt w=35.6 l=4.75 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
+XM2b side2 vb source ref sky130_fd_pr__pfet_01v8_lvt w=35.6 l=4.75 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
 
 * diode loads, 72 um2 for offset, W/L 8 for M1 headroom
 XM3 side1 side1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
