@@ -2,8 +2,8 @@
 
 .subckt fw_preamp vdd vss tap ref vb pre
 
-* shared limiter, six times M0s, holds the pair to about 1.5 times its balance current
-XMs source vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
+* shared limiter, six times M0s, holds the pair to about 1.25 times its balance current
+XMs source vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=4 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
 * input halves, 169 um2 each for offset, a side is three times M0
 XM1a side1 vb source tap sky130_fd_pr__pfet_01v8_lvt w=35.6 l=4.75 nf=1 ad=10.324 as=10.324 pd=71.78 ps=71.78
