@@ -1,40 +1,40 @@
 # frost-warden comparator core layout
 
-# device sizes in um, width then length
-set size(m0s) {12 4}
-set size(m0) {15 7.5}
-set size(ms) {72 4}
-set size(m1) {22.5 7.5}
-set size(m2) {22.5 7.5}
-set size(m3) {24 3}
-set size(m5) {24 3}
-set size(m7) {18 3}
-set size(m8) {18 3}
-set size(m4) {12.6 1.5}
-set size(m6) {12.6 1.5}
-set size(m9) {20 5}
-set size(m10) {20 5}
-set size(m11) {16 1}
-set size(m12s) {36 4}
-set size(m12) {45 7.5}
-set size(m13) {1 0.5}
-set size(m14) {1 2}
-set size(mc) {7 20}
-set size(md) {10 1}
-set size(ml) {1 1}
-set size(mip) {1 2}
-set size(min) {1 2}
-set size(mh) {2 0.5}
-set size(mu) {12 1}
+# device sizes in um, total width, length and fingers
+set size(m0s) {24 4 1}
+set size(m0) {23.75 4.75 1}
+set size(ms) {144 4 6}
+set size(m1) {35.6 4.75 4}
+set size(m2) {35.6 4.75 4}
+set size(m3) {24 3 3}
+set size(m5) {24 3 3}
+set size(m7) {18 3 2}
+set size(m8) {18 3 2}
+set size(m4) {12.6 1.5 2}
+set size(m6) {12.6 1.5 2}
+set size(m9) {20 5 2}
+set size(m10) {20 5 2}
+set size(m11) {8 0.5 2}
+set size(m12s) {72 4 3}
+set size(m12) {71.25 4.75 3}
+set size(m13) {1 0.5 1}
+set size(m14) {1 2 1}
+set size(mc) {7 20 1}
+set size(md) {10 1 1}
+set size(ml) {1 1 1}
+set size(mip) {1 2 1}
+set size(min) {1 2 1}
+set size(mh) {2 0.5 1}
+set size(mu) {12 1 1}
 set size(ct) {16 16}
 
 # placement grid in internal units of 5 nm
 set well_gap 300
-set track_pitch 400
+set track_pitch 200
 set track_width 70
-set channel_margin 300
-set spine_gap 600
-set spine_pitch 600
+set channel_margin 150
+set spine_gap 300
+set spine_pitch 200
 set spine_width 60
 set vertical_width 40
 
@@ -61,38 +61,89 @@ proc via2_at {x y} {
     paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
-# place one device with its well corner at x and its well edge on edge, and note its pins
-# A device that faces up has its pins at its top and its well top on edge, one that faces down the mirror image.
-# Terminal offsets are those of the kit's generator for nf 1 with the ring contacted on the left.
+# one finger of a device, for a dummy or a half drawn apart
+proc finger {dims} {
+    lassign $dims w l nf
+    return [list [expr {double($w) / $nf}] $l 1]
+}
+
+# outline of a device in internal units: finger width, length, strip pitch, half width and half height
+# The generator puts a 0.29 um diffusion strip at each end and between fingers, so the strip pitch
+# is the length plus 0.29 um, and the cell reaches 0.835 um past the outer strips.
+proc outline {kind dims} {
+    lassign $dims w l nf
+    set wi [expr {round(double($w) / $nf * 200)}]
+    set li [expr {round($l * 200)}]
+    set pitch [expr {$li + 58}]
+    set half_x [expr {$nf * $pitch / 2 + 167}]
+    set half_y [expr {$wi / 2 + ([string match pfet* $kind] ? 219 : 210)}]
+    return [list $wi $li $pitch $half_x $half_y]
+}
+
+# pin columns of a device centred at cx, as net and x pairs
+# The source takes the even strips from the left and the drain the odd ones, so the drain gets the
+# inner strips of an even finger count. The source pin sits on the leftmost strip, clear of the drain
+# bar, and the gate pin on the last finger.
+proc device_columns {kind dims cx source drain gate body} {
+    lassign $dims w l nf
+    lassign [outline $kind $dims] wi li pitch half_x half_y
+    set left [expr {$cx - $nf * $pitch / 2}]
+    return [list $source $left $drain [expr {$left + $pitch}] \
+        $gate [expr {$left + $nf * $pitch - $pitch / 2}] $body [expr {$cx - $half_x + 53}]]
+}
+
+# place one device with its cell corner at x and its edge on edge, strap its fingers, and note its pins
+# A device that faces up has its pins at its top and its top on edge, one that faces down the mirror image.
+# Sources and drains are strapped on two metal2 bars across the strips and the gates on a metal1 bar
+# across the gate contacts, so each terminal leaves the device on one pin.
 proc device {channel facing name kind dims source drain gate body x edge} {
     global pins placed
-    lassign $dims w l
-    set wi [expr {round($w * 200)}]
-    set li [expr {round($l * 200)}]
-    if {[string match pfet* $kind]} {
-        set well 219
-        set frame 166
-        set gate_y 64
-        set ring_y 161
-    } else {
-        set well 210
-        set frame 157
-        set gate_y 55
-        set ring_y 152
-    }
+    lassign $dims w l nf
+    lassign [outline $kind $dims] wi li pitch half_x half_y
+    set gate_y [expr {[string match pfet* $kind] ? 64 : 55}]
+    set ring_y [expr {[string match pfet* $kind] ? 161 : 152}]
     set sign [expr {$facing eq "up" ? 1 : -1}]
-    set cx [expr {$x + $li / 2 + 196}]
-    set cy [expr {$edge - $sign * ($wi / 2 + $well)}]
-    box [expr {$cx - $li / 2 - 143}] [expr {$cy - $wi / 2 - $frame}] [expr {$cx - $li / 2 - 143}] [expr {$cy - $wi / 2 - $frame}]
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 guard 1 viagl 100
+    set cx [expr {$x + $half_x}]
+    set cy [expr {$edge - $sign * $half_y}]
+    box [expr {$cx - $half_x + 53}] [expr {$cy - $half_y + 53}] [expr {$cx - $half_x + 53}] [expr {$cy - $half_y + 53}]
+    set fingers [expr {double($w) / $nf}]
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $fingers l $l nf $nf guard 1 viagl 100
     lassign [box values] llx lly urx ury
     set placed($name) [list $llx $lly $urx $ury]
     set cx [expr {($llx + $urx) / 2}]
     set cy [expr {($lly + $ury) / 2}]
-    lappend pins [list $channel $source [expr {$cx - $li / 2 - 29}] [expr {$cy + $sign * ($wi / 2 - 60)}]]
-    lappend pins [list $channel $drain [expr {$cx + $li / 2 + 29}] [expr {$cy + $sign * ($wi / 2 - 60)}]]
-    lappend pins [list $channel $gate $cx [expr {$cy + $sign * ($wi / 2 + $gate_y)}]]
-    lappend pins [list $channel $body [expr {$cx - $li / 2 - 143}] [expr {$cy + $sign * ($wi / 2 + $ring_y - 60)}]]
+    set left [expr {$cx - $nf * $pitch / 2}]
+    set drain_y [expr {$cy + $sign * ($wi / 2 - 60)}]
+    set source_y [expr {$cy + $sign * ($wi / 2 - 160)}]
+    set layer metal1
+    if {$nf > 1} {
+        set layer metal2
+
+        # strap the drain strips and the source strips on metal2
+        for {set strip 0} {$strip <= $nf} {incr strip} {
+            set sx [expr {$left + $strip * $pitch}]
+            if {$strip % 2} {via1_at $sx $drain_y} else {via1_at $sx $source_y}
+        }
+        set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
+        set last_source [expr {$nf % 2 ? $nf - 1 : $nf}]
+        paint_box metal2 [expr {$left + $pitch - 26}] [expr {$drain_y - 32}] [expr {$left + $last_drain * $pitch + 26}] [expr {$drain_y + 32}]
+        paint_box metal2 [expr {$left - 26}] [expr {$source_y - 32}] [expr {$left + $last_source * $pitch + 26}] [expr {$source_y + 32}]
+
+        # strap the gate contacts on metal1 over the strip ends
+        set bar_low [expr {$gate_y - 23}]
+        set bar_high [expr {$gate_y + 23}]
+        paint_box metal1 [expr {$left + 33}] [expr {$cy + $sign * ($wi / 2 + $bar_low)}] [expr {$left + $nf * $pitch - 33}] [expr {$cy + $sign * ($wi / 2 + $bar_high)}]
+    } else {
+        set source_y $drain_y
+    }
+    foreach {net column} [device_columns $kind $dims $cx $source $drain $gate $body] role {source drain gate body} {
+        switch $role {
+            source {lappend pins [list $channel $net $column $source_y $layer]}
+            drain {lappend pins [list $channel $net $column $drain_y $layer]}
+            gate {lappend pins [list $channel $net $column [expr {$cy + $sign * ($wi / 2 + $gate_y)}] metal1]}
+            body {lappend pins [list $channel $net $column [expr {$cy + $sign * ($wi / 2 + $ring_y - 60)}] metal1]}
+        }
+    }
     return $urx
 }
 
@@ -101,9 +152,8 @@ proc row {channel facing x0 bottom devices} {
     global well_gap
     set height 0
     foreach item $devices {
-        lassign [lindex $item 2] w l
-        set tall [expr {round($w * 200) + 438}]
-        if {$tall > $height} {set height $tall}
+        lassign [outline [lindex $item 1] [lindex $item 2]] wi li pitch half_x half_y
+        set height [expr {max($height, 2 * $half_y)}]
     }
     set top [expr {$bottom + $height}]
     set edge [expr {$facing eq "up" ? $top : $bottom}]
@@ -151,22 +201,20 @@ proc columns {x0 devices} {
     set x $x0
     foreach item $devices {
         lassign $item name kind dims source drain gate body
-        lassign $dims w l
-        set li [expr {round($l * 200)}]
-        set cx [expr {$x + $li / 2 + 196}]
-        lappend found $source [expr {$cx - $li / 2 - 29}] $drain [expr {$cx + $li / 2 + 29}]
-        lappend found $gate $cx $body [expr {$cx - $li / 2 - 143}]
-        set x [expr {$cx + $li / 2 + 196 + $well_gap}]
+        lassign [outline $kind $dims] wi li pitch half_x half_y
+        set cx [expr {$x + $half_x}]
+        lappend found {*}[device_columns $kind $dims $cx $source $drain $gate $body]
+        set x [expr {$cx + $half_x + $well_gap}]
     }
     return $found
 }
 
-# shift a row that faces down until none of its columns meets a column from below on the way to its track
+# shift a row that faces down, from x0 on, until none of its columns meets a column from below on the way to its track
 # A column from below reaches up to its track and one from above down to its own, so two columns
 # closer than a via pad and a spacing may pass each other only where the upper track lies higher.
-proc clear_start {channel devices} {
+proc clear_start {channel devices {x0 0}} {
     global pins track_y
-    for {set x0 0} {$x0 < 20000} {incr x0 20} {
+    for {} {$x0 < 40000} {incr x0 20} {
         set clash 0
         foreach {net x} [columns $x0 $devices] {
             foreach pin $pins {
@@ -182,6 +230,17 @@ proc clear_start {channel devices} {
         if {!$clash} {return $x0}
     }
     error "no clear start for the row above channel $channel"
+}
+
+# width of a row of devices
+proc row_width {devices} {
+    global well_gap
+    set width [expr {-$well_gap}]
+    foreach item $devices {
+        lassign [outline [lindex $item 1] [lindex $item 2]] wi li pitch half_x half_y
+        set width [expr {$width + 2 * $half_x + $well_gap}]
+    }
+    return $width
 }
 
 # list the nets of some rows once each
@@ -219,11 +278,11 @@ proc interleave {nets} {
     return $order
 }
 
-# give each net of a channel its track above bottom, and return the channel top
+# give each net of a channel its track above bottom, in the given order, and return the channel top
 proc tracks {channel bottom nets} {
     global tracks track_y track_pitch channel_margin
     set y [expr {$bottom + $channel_margin}]
-    foreach net [interleave $nets] {
+    foreach net $nets {
         set track_y($channel,$net) $y
         lappend tracks [list $channel $net $y]
         set y [expr {$y + $track_pitch}]
@@ -288,81 +347,102 @@ set pins {}
 set tracks {}
 set quiet {vss vdd vref ibias tap ref feed load_source timer}
 
-# NMOS loads and the cross-coupled pair
+# NMOS loads, interdigitated with the cross-coupled pair
 set loads [list \
-    [list dummy_load_left nfet_01v8 $size(m3) vss vss vss vss] \
+    [list dummy_load_left nfet_01v8 [finger $size(m3)] vss vss vss vss] \
     [list m3 nfet_01v8 $size(m3) vss side1 side1 vss] \
     [list m7 nfet_01v8 $size(m7) vss side2 side1 vss] \
     [list m8 nfet_01v8 $size(m8) vss side1 side2 vss] \
     [list m5 nfet_01v8 $size(m5) vss side2 side2 vss] \
-    [list dummy_load_right nfet_01v8 $size(m5) vss vss vss vss]]
+    [list dummy_load_right nfet_01v8 [finger $size(m5)] vss vss vss vss]]
 
-# input cross-quad, M2b and M1b below M1a and M2a, each half in its own well
+# input cross-quad, M2b and M1b below M1a and M2a, each half in its own well, and M11 beside it
 # The dummies sit in wells of their own on vdd, so that they add no well capacitance to tap or ref.
+# M11 ends the upper row under M6, so that pre stays in one channel.
 set quad_low [list \
-    [list dummy_quad_low_left pfet_01v8_lvt $size(m2) vdd vdd vdd vdd] \
+    [list dummy_quad_low_left pfet_01v8_lvt [finger $size(m2)] vdd vdd vdd vdd] \
     [list m2b pfet_01v8_lvt $size(m2) source side2 ibias ref] \
     [list m1b pfet_01v8_lvt $size(m1) source side1 ibias tap] \
-    [list dummy_quad_low_right pfet_01v8_lvt $size(m1) vdd vdd vdd vdd]]
+    [list dummy_quad_low_right pfet_01v8_lvt [finger $size(m1)] vdd vdd vdd vdd]]
 set quad_high [list \
-    [list dummy_quad_high_left pfet_01v8_lvt $size(m1) vdd vdd vdd vdd] \
+    [list dummy_quad_high_left pfet_01v8_lvt [finger $size(m1)] vdd vdd vdd vdd] \
     [list m1a pfet_01v8_lvt $size(m1) source side1 ibias tap] \
     [list m2a pfet_01v8_lvt $size(m2) source side2 ibias ref] \
-    [list dummy_quad_high_right pfet_01v8_lvt $size(m2) vdd vdd vdd vdd]]
+    [list dummy_quad_high_right pfet_01v8_lvt [finger $size(m2)] vdd vdd vdd vdd] \
+    [list m11 nfet_01v8_lvt $size(m11) vss out pre vss]]
 
-# output mirrors between their dummies
+# unity mirror in halves about a common centre, then the output mirrors between their dummies
+# M10b is drawn with its drain on the left, so that the two pre strips face each other, and M6
+# comes before M4, so that pre stays short.
 set mirrors [list \
-    [list dummy_mirror_left nfet_01v8 $size(m4) vss vss vss vss] \
-    [list m4 nfet_01v8 $size(m4) vss mirror side1 vss] \
+    [list dummy_unity_left pfet_01v8_lvt [finger $size(m9)] vdd vdd vdd vdd] \
+    [list m9a pfet_01v8_lvt [finger $size(m9)] vdd mirror mirror vdd] \
+    [list m10a pfet_01v8_lvt [finger $size(m10)] vdd pre mirror vdd] \
+    [list m10b pfet_01v8_lvt [finger $size(m10)] pre vdd mirror vdd] \
+    [list m9b pfet_01v8_lvt [finger $size(m9)] vdd mirror mirror vdd] \
+    [list dummy_unity_right pfet_01v8_lvt [finger $size(m9)] vdd vdd vdd vdd] \
+    [list dummy_mirror_left nfet_01v8 [finger $size(m6)] vss vss vss vss] \
     [list m6 nfet_01v8 $size(m6) vss pre side2 vss] \
-    [list dummy_mirror_right nfet_01v8 $size(m6) vss vss vss vss]]
+    [list m4 nfet_01v8 $size(m4) vss mirror side1 vss] \
+    [list dummy_mirror_right nfet_01v8 [finger $size(m4)] vss vss vss vss]]
 
-# limiters and the unity mirror between its dummies
+# pair limiter and bias diode
 set supply [list \
     [list ms pfet_01v8_lvt $size(ms) vdd source ibias vdd] \
     [list m0s pfet_01v8_lvt $size(m0s) vdd feed ibias vdd] \
-    [list dummy_unity_left pfet_01v8_lvt $size(m9) vdd vdd vdd vdd] \
-    [list m9 pfet_01v8_lvt $size(m9) vdd mirror mirror vdd] \
-    [list m10 pfet_01v8_lvt $size(m10) vdd pre mirror vdd] \
-    [list dummy_unity_right pfet_01v8_lvt $size(m10) vdd vdd vdd vdd]]
+    [list m0 pfet_01v8_lvt $size(m0) feed ibias ibias vref]]
 
-# bias diode, gain stage, inverter and power-up hold in one row, so that out and uv stay in one channel
+# gain load and output inverter, the inverter next to the out spine
 set gain [list \
-    [list m0 pfet_01v8_lvt $size(m0) feed ibias ibias vref] \
-    [list m12 pfet_01v8_lvt $size(m12) load_source out ibias vref] \
     [list m12s pfet_01v8_lvt $size(m12s) vdd load_source ibias vdd] \
+    [list m12 pfet_01v8_lvt $size(m12) load_source out ibias vref] \
     [list m14 pfet_01v8_lvt $size(m14) vdd uv out vdd] \
-    [list m13 nfet_01v8_lvt $size(m13) vss uv out vss] \
-    [list m11 nfet_01v8 $size(m11) vss out pre vss] \
-    [list mh nfet_01v8_lvt $size(mh) vss out hold vss] \
-    [list min nfet_01v8 $size(min) vss hold timer vss] \
-    [list mip pfet_01v8_lvt $size(mip) vdd hold timer vdd] \
-    [list ml pfet_01v8_lvt $size(ml) vdd timer hold vdd] \
-    [list mu pfet_01v8_lvt $size(mu) vdd uv timer vdd] \
+    [list m13 nfet_01v8_lvt $size(m13) vss uv out vss]]
+
+# power-up hold
+set hold [list \
+    [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd] \
     [list md pfet_01v8_lvt $size(md) timer vss vdd vdd] \
-    [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd]]
+    [list mu pfet_01v8_lvt $size(mu) vdd uv timer vdd] \
+    [list ml pfet_01v8_lvt $size(ml) vdd timer hold vdd] \
+    [list mip pfet_01v8_lvt $size(mip) vdd hold timer vdd] \
+    [list min nfet_01v8 $size(min) vss hold timer vss] \
+    [list mh nfet_01v8_lvt $size(mh) vss out hold vss]]
 
 # stack the rows in facing pairs, each pair around one channel
-# The two quad rows and the mirror and supply rows sit back to back, one well gap apart.
+# The output and gain channels order their tracks by hand, so that pre lies at the edge beside vss,
+# and out and uv stay away from the input, side and bias nets.
 set y [row side up 0 0 $loads]
-set y [tracks side $y [nets_of $loads $quad_low]]
+set y [tracks side $y [interleave [nets_of $loads $quad_low]]]
 set y [row side down [clear_start side $quad_low] $y $quad_low]
 set y [row output up 0 [expr {$y + $well_gap}] $quad_high]
-set y [tracks output $y [nets_of $quad_high $mirrors]]
+set y [tracks output $y {tap ibias ref side1 side2 source out vdd mirror vss pre}]
 set y [row output down [clear_start output $mirrors] $y $mirrors]
 set y [row gain up 0 [expr {$y + $well_gap}] $supply]
-set y [tracks gain $y [nets_of $supply $gain]]
+set y [tracks gain $y {source feed ibias vref vdd vss load_source out uv}]
 set gain_bottom $y
 
-# note the right end of the rows below the gain row, where the spines start
+# note the right end of the rows so far, where the spines start
 set right 0
 foreach pin $pins {
     set right [expr {max($right, [lindex $pin 2])}]
 }
-set y [row gain down [clear_start gain $gain] $gain_bottom $gain]
 
-# place the timer capacitor beside the hold devices, its pins clear of the channel
-capacitor gain ct $size(ct) timer vss [expr {[lindex $placed(mc) 2] + 1000}] [expr {$gain_bottom + 700}]
+# align the gain row's right end with the rows below
+set y [row gain down [clear_start gain $gain [expr {max(0, $right - [row_width $gain])}]] $gain_bottom $gain]
+set y [row hold up 0 [expr {$y + $well_gap}] $hold]
+set y [tracks hold $y [interleave [nets_of $hold]]]
+set hold_top $y
+
+# place the timer capacitor above the hold channel past the hold row's pins, its own pins down in the channel
+set hold_right 0
+foreach pin $pins {
+    if {[lindex $pin 0] eq "hold"} {set hold_right [expr {max($hold_right, [lindex $pin 2])}]}
+}
+capacitor hold ct $size(ct) timer vss [expr {$hold_right + 300}] [expr {$hold_top + 500}]
+foreach pin $pins {
+    set right [expr {max($right, [lindex $pin 2])}]
+}
 route
 
 # find the nets that more than one channel carries
@@ -370,12 +450,11 @@ foreach item $tracks {
     incr count([lindex $item 1])
 }
 set shared {}
-foreach net {side1 vss side2 tap source ref mirror vdd pre ibias feed vref out load_source uv timer hold} {
+foreach net {side1 tap side2 ref source ibias vdd vss out uv pre mirror feed vref load_source timer hold} {
     if {[info exists count($net)] && $count($net) > 1} {lappend shared $net}
 }
 
-# join the channels on spines to the right of the rows below the gain row
-# The spines end in the gain channel, so they only have to keep clear of the gain row's pin columns.
+# join the channels on spines to the right of every row
 array set spine [spines [expr {$right + $spine_gap}] $shared]
 
 # label the ports on their spines, or on their one track
