@@ -304,17 +304,17 @@ def measure_function(plots):
 
 # nodes across each device that must stay saturated at the trip, high then low (None is ground)
 SATURATED = {
-    "m1a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
-    "m1b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side1"),
-    "m2a": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side2"),
-    "m2b": ("xdut.xcore.xpre.source", "xdut.xcore.xpre.side2"),
-    "m4": ("xdut.xcore.xpre.mirror", None),
-    "m6": ("xdut.xcore.pre", None),
-    "m10": ("vdd", "xdut.xcore.pre"),
-    "m12": ("xdut.xcore.xgain.load_source", "xdut.xcore.out"),
+    "m1a": ("xdut.xpre.source", "xdut.xpre.side1"),
+    "m1b": ("xdut.xpre.source", "xdut.xpre.side1"),
+    "m2a": ("xdut.xpre.source", "xdut.xpre.side2"),
+    "m2b": ("xdut.xpre.source", "xdut.xpre.side2"),
+    "m4": ("xdut.xpre.mirror", None),
+    "m6": ("xdut.pre", None),
+    "m10": ("vdd", "xdut.pre"),
+    "m12": ("xdut.xgain.load_source", "xdut.out"),
 }
-LIMITER_SOURCE = "xdut.xcore.xpre.source"
-GAIN_OUTPUT = "xdut.xcore.out"
+LIMITER_SOURCE = "xdut.xpre.source"
+GAIN_OUTPUT = "xdut.out"
 
 
 def measure_headroom(plots):
@@ -376,7 +376,8 @@ def startup_time(plot):
 
 
 STARTUP_RUNS = ("VSTOR 1.8 V", "VSTOR 1.15 V", "VSTOR 0 V", "dropout at VSTOR 1.0 V",
-                "power-up 0.4 ms after VDD off at VSTOR 1.15 V", "10 ms ramp at VSTOR 1.35 V")
+                "power-up 0.4 ms after VDD off at VSTOR 1.15 V", "power-up 0.1 ms after VDD off at VSTOR 1.0 V",
+                "10 ms ramp at VSTOR 1.35 V")
 
 
 def measure_startup(plots):

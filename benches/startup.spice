@@ -55,6 +55,14 @@ write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
+* VDD falling in 200 us, off for 0.1 ms at VSTOR 1.0 V, then back in 50 us
+alter @vvstor[pwl] = [ 0 1.0 1 1.0 ]
+alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 1.8m 0 1.85m 1 ]
+tran 2u 3.5m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+linearize
+write startup_nodes.raw
+
 * 10 ms VDD ramp at VSTOR 1.35 V, uv ends low
 alter @vvstor[pwl] = [ 0 1.35 1 1.35 ]
 alter @vshape[pwl] = [ 0 0 10u 0 10.01m 1 ]

@@ -2,21 +2,18 @@
 
 .subckt fw_hold vdd vss vb out uv
 
-* timer charge, vb-biased, 0.5 to 2 nA over the corners
-XMc timer vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=20 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* timer charge, vb-biased, a few nA
+XMc timer vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=12 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* timer capacitor, 0.5 pF for a hold of 350 us at ss 0 C
+* timer capacitor, 0.5 pF for a hold of 520 us at ss 0 C
 XCt timer vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* dropout discharge, gate on vdd so that it is off while powered
-XMd vss vdd timer vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* dropout discharge, an off PMOS from the timer to vdd
+* It turns on once vdd falls below the timer, and it has no drain-source voltage once the timer has reached vdd, so it leaks nothing while powered.
+XMd timer vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* timer latch to vdd after release
-* Without it the Md leakage holds the timer 0.1 V short of vdd when fast and hot, and Mu then leaks into uv.
-XMl timer hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* hold inverter, standard NMOS for a high threshold, long for a small crowbar current
-XMip hold timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold inverter, standard NMOS for a high threshold, so that a timer left partly charged still holds
+XMip hold timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMin hold timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gain-stage output clamp, sinks far more than M12 at 0.54 V

@@ -34,7 +34,7 @@ def power_up(release=300e-6, expect=measure.HIGH, dip=None, low_at_end=False, le
 
 def good_runs(release=300e-6):
     first = power_up(release=release, low_at_end=True)
-    below = [power_up(release=None) for _ in range(4)]
+    below = [power_up(release=None) for _ in range(5)]
     last = power_up(release=0.0, low_at_end=True)
     for run in below:
         run["mark_window"] = np.zeros_like(run["time"])
@@ -85,16 +85,16 @@ def test_low_uv_below_half_volt_is_free(tmp_path, capsys):
 
 def test_uv_not_low_at_end_fails(tmp_path, capsys):
     runs = good_runs()
-    runs[5] = power_up(release=None, low_at_end=True)
+    runs[6] = power_up(release=None, low_at_end=True)
     code, figures, output = measure_runs(tmp_path, capsys, runs)
     assert code == 0 and figures["works"] == 0
     assert "10 ms ramp at VSTOR 1.35 V: uv not low" in output
 
 
 def test_missing_run_fails(tmp_path, capsys):
-    code, figures, output = measure_runs(tmp_path, capsys, good_runs()[:5])
+    code, figures, output = measure_runs(tmp_path, capsys, good_runs()[:6])
     assert code != 0 and not figures
-    assert "not 12" in output
+    assert "not 14" in output
 
 
 def test_missing_record_fails(tmp_path, capsys):
