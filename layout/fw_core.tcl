@@ -19,10 +19,9 @@ set size(m12s) {72 4 3}
 set size(m12) {71.25 4.75 3}
 set size(m13) {1 0.5 1}
 set size(m14) {1 2 1}
-set size(mc) {7 20 1}
+set size(mc) {7 12 1}
 set size(md) {10 1 1}
-set size(ml) {1 1 1}
-set size(mip) {1 2 1}
+set size(mip) {2 1 1}
 set size(min) {1 2 1}
 set size(mh) {2 0.5 1}
 set size(mu) {12 1 1}
@@ -402,9 +401,8 @@ set gain [list \
 # power-up hold
 set hold [list \
     [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd] \
-    [list md pfet_01v8_lvt $size(md) timer vss vdd vdd] \
+    [list md pfet_01v8_lvt $size(md) vdd timer vdd vdd] \
     [list mu pfet_01v8_lvt $size(mu) vdd uv timer vdd] \
-    [list ml pfet_01v8_lvt $size(ml) vdd timer hold vdd] \
     [list mip pfet_01v8_lvt $size(mip) vdd hold timer vdd] \
     [list min nfet_01v8 $size(min) vss hold timer vss] \
     [list mh nfet_01v8_lvt $size(mh) vss out hold vss]]
