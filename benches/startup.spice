@@ -39,18 +39,18 @@ write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
-* 50 us VDD dropout at VSTOR 1.0 V, VDD falling in 100 us
+* 50 us VDD dropout at VSTOR 1.0 V, VDD falling in 200 us
 alter @vvstor[pwl] = [ 0 1.0 1 1.0 ]
-alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.6m 0 1.65m 0 1.651m 1 ]
+alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 1.75m 0 1.751m 1 ]
 tran 2u 3.5m 0 1u
 write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
-* VDD off for 0.4 ms at VSTOR 1.15 V, then back in 1 us
+* VDD falling in 200 us, off for 0.4 ms at VSTOR 1.15 V, then back in 1 us
 alter @vvstor[pwl] = [ 0 1.15 1 1.15 ]
-alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.6m 0 2m 0 2.001m 1 ]
-tran 2u 4m 0 1u
+alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 2.1m 0 2.101m 1 ]
+tran 2u 4.1m 0 1u
 write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw

@@ -21,6 +21,6 @@ XMh out hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 
 * uv pull-up while the timer is low
 * The output inverter alone lets uv lag a 1 us VDD ramp at ss 0 C, so this device drives uv up with VDD.
-XMu uv timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMu uv timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends fw_hold

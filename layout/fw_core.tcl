@@ -24,7 +24,7 @@ set size(md) {10 1 1}
 set size(mip) {2 1 1}
 set size(min) {1 2 1}
 set size(mh) {2 0.5 1}
-set size(mu) {12 1 1}
+set size(mu) {20 1 1}
 set size(ct) {16 16}
 
 # placement grid in internal units of 5 nm
