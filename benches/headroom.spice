@@ -20,7 +20,16 @@ vwindow mark_window 0 pwl(0 0 2m 0 2.001m 1 18m 1 18.001m 0) td=1m
 set num_threads=1
 tran 50u 20m 0 10u
 set filetype=ascii
-write headroom.raw v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window) v(xdut.xpre.source) v(xdut.xpre.side1) v(xdut.xpre.side2) v(xdut.xpre.mirror) v(xdut.pre) v(xdut.xgain.load_source) v(xdut.out)
+
+* name the inner nets, which an extracted core spells differently
+let pair_source = v(xdut.xpre.source)
+let side1 = v(xdut.xpre.side1)
+let side2 = v(xdut.xpre.side2)
+let mirror = v(xdut.xpre.mirror)
+let pre = v(xdut.pre)
+let load_source = v(xdut.xgain.load_source)
+let gain_out = v(xdut.out)
+write headroom.raw v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window) pair_source side1 side2 mirror pre load_source gain_out
 linearize
 write headroom_nodes.raw
 .endc

@@ -304,17 +304,17 @@ def measure_function(plots):
 
 # nodes across each device that must stay saturated at the trip, high then low (None is ground)
 SATURATED = {
-    "m1a": ("xdut.xpre.source", "xdut.xpre.side1"),
-    "m1b": ("xdut.xpre.source", "xdut.xpre.side1"),
-    "m2a": ("xdut.xpre.source", "xdut.xpre.side2"),
-    "m2b": ("xdut.xpre.source", "xdut.xpre.side2"),
-    "m4": ("xdut.xpre.mirror", None),
-    "m6": ("xdut.pre", None),
-    "m10": ("vdd", "xdut.pre"),
-    "m12": ("xdut.xgain.load_source", "xdut.out"),
+    "m1a": ("pair_source", "side1"),
+    "m1b": ("pair_source", "side1"),
+    "m2a": ("pair_source", "side2"),
+    "m2b": ("pair_source", "side2"),
+    "m4": ("mirror", None),
+    "m6": ("pre", None),
+    "m10": ("vdd", "pre"),
+    "m12": ("load_source", "gain_out"),
 }
-LIMITER_SOURCE = "xdut.xpre.source"
-GAIN_OUTPUT = "xdut.out"
+LIMITER_SOURCE = "pair_source"
+GAIN_OUTPUT = "gain_out"
 
 
 def measure_headroom(plots):

@@ -10,7 +10,7 @@ XCt timer vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * dropout discharge, an off PMOS from the timer to vdd
 * It turns on once vdd falls below the timer, and it has no drain-source voltage once the timer has reached vdd, so it leaks nothing while powered.
-XMd timer vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMd timer vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * hold inverter, standard NMOS for a high threshold, so that a timer left partly charged still holds
 XMip hold timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -20,7 +20,7 @@ set size(m12) {71.25 4.75 3}
 set size(m13) {1 0.5 1}
 set size(m14) {1 2 1}
 set size(mc) {7 12 1}
-set size(md) {10 1 1}
+set size(md) {40 1 1}
 set size(mip) {2 1 1}
 set size(min) {1 2 1}
 set size(mh) {2 0.5 1}

@@ -330,9 +330,8 @@ def test_alpha_refuses_transient_record(tmp_path, capsys):
     assert "not an AC record" in output
 
 
-HEADROOM_NODES = {"source": "xdut.xpre.source", "side1": "xdut.xpre.side1",
-                  "side2": "xdut.xpre.side2", "mirror": "xdut.xpre.mirror", "pre": "xdut.pre",
-                  "load_source": "xdut.xgain.load_source", "out": "xdut.out"}
+HEADROOM_NODES = {"source": "pair_source", "side1": "side1", "side2": "side2", "mirror": "mirror",
+                  "pre": "pre", "load_source": "load_source", "out": "gain_out"}
 
 
 def headroom_vectors(levels, crossing=10e-3):
@@ -345,7 +344,7 @@ def headroom_vectors(levels, crossing=10e-3):
     drift = (time - crossing) * 5.0
     for key, name in HEADROOM_NODES.items():
         vectors[name] = levels[key] + drift
-    vectors["xdut.out"] = np.clip(VDD / 2 - (time - crossing) * 100.0, 0.0, VDD)
+    vectors["gain_out"] = np.clip(VDD / 2 - (time - crossing) * 100.0, 0.0, VDD)
     vectors["ibias"] = 0.2 + drift
     return vectors
 
@@ -397,18 +396,18 @@ def test_headroom_reads_pair_and_load_signs(tmp_path, capsys):
 
 def test_headroom_without_gain_crossing_gives_no_figure(tmp_path, capsys):
     vectors = headroom_vectors(HEADROOM_LEVELS)
-    vectors["xdut.out"] = np.full_like(vectors["time"], VDD)
+    vectors["gain_out"] = np.full_like(vectors["time"], VDD)
     code, figures, output = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
     assert code != 0 and not figures
-    assert "0 fall crossings of xdut.out" in output
+    assert "0 fall crossings of gain_out" in output
 
 
 def test_headroom_missing_node_fails(tmp_path, capsys):
     vectors = headroom_vectors(HEADROOM_LEVELS)
-    del vectors["xdut.xgain.load_source"]
+    del vectors["load_source"]
     code, figures, output = run_bench(tmp_path, "headroom", [vectors, nodes_of(vectors)], capsys)
     assert code != 0 and not figures
-    assert "no vector xdut.xgain.load_source" in output
+    assert "no vector load_source" in output
 
 
 def test_headroom_missing_record_fails(tmp_path, capsys):
@@ -424,7 +423,7 @@ def test_headroom_garbled_record_fails(tmp_path, capsys):
     write_raw(tmp_path / "headroom.raw", vectors)
     write_raw(tmp_path / "headroom_nodes.raw", nodes_of(vectors))
     text = (tmp_path / "headroom.raw").read_text()
-    (tmp_path / "headroom.raw").write_text(text[: len(text) * 2 // 3])
+    (tmp_path / "headroom.raw").write_text(text[: text.rindex("\n", 0, len(text) * 2 // 3) + 1])
     code = measure.main(["headroom", "--dir", str(tmp_path)])
     assert code != 0
     assert "cut short" in capsys.readouterr().out
