@@ -426,4 +426,5 @@ def test_headroom_garbled_record_fails(tmp_path, capsys):
     (tmp_path / "headroom.raw").write_text(text[: text.rindex("\n", 0, len(text) * 2 // 3) + 1])
     code = measure.main(["headroom", "--dir", str(tmp_path)])
     assert code != 0
-    assert "cut short" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "no figure" in output and ("cut short" in output or "garbled" in output)
