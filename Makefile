@@ -60,7 +60,7 @@ blocks: $(STAMP)
 # shortest bench of each block, then the headroom, trip and delay rows, at the crossings, schematic, outside CI
 crossings: $(STAMP)
 	mkdir -p build/crossings
-	for bench in bias alpha gain divider function headroom trip delay; do \
+	for bench in bias alpha gain divider startup function headroom trip delay; do \
 		signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) --schematic --samples 0 | tee build/crossings/$$bench.log || exit 1; \
 	done
 
