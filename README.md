@@ -1,16 +1,18 @@
 # frost-warden
 
-frost-warden is a nanopower under-voltage monitor for the storage rail VSTOR of an energy-harvesting power-management chip, on SKY130 at transistor level. It asserts `uv` when VSTOR falls below 1.20 V and releases it about 48 mV higher. It runs from the always-on 0.6 V domain (0.54 to 0.66 V, 0 to 70 C) and draws about 30 nA from VDD while VSTOR is high.
+frost-warden is a nanopower under-voltage monitor for the storage rail VSTOR of an energy-harvesting power-management chip, on SKY130 at transistor level. It asserts `uv` when VSTOR falls below 1.20 V and releases it about 48 mV higher. It runs from the always-on 0.6 V domain (0.54 to 0.66 V, 0 to 70 C) and draws about 31 nA from VDD while VSTOR is high.
 
-A resistive divider makes a one-third tap of VSTOR, and a comparator compares the tap with a 0.4 V reference. The comparator input is a bulk-driven, non-tailed PMOS pair whose NMOS loads carry a cross-coupled pair with a positive-feedback factor alpha of 0.73. This raises the stage transconductance to the body transconductance over (1 - alpha) and makes the pair behave differentially without a tail device. One shared series limiter bounds the pair current as VSTOR falls. When `uv` rises, a low-threshold NMOS shorts the bottom unit of the divider, which lowers the tap ratio and sets the hysteresis.
+A resistive divider makes a one-third tap of VSTOR, and a comparator compares the tap with a 0.4 V reference. The comparator input is a bulk-driven, non-tailed PMOS pair whose NMOS loads carry a cross-coupled pair with a positive-feedback factor alpha of 0.73. This raises the stage transconductance to the body transconductance over (1 - alpha) and makes the pair behave differentially without a tail device. When `uv` rises, a low-threshold NMOS shorts the bottom unit of the divider, which lowers the tap ratio and sets the hysteresis.
+
+The two pair sources meet at one node, which is fed from `vdd` through one series PMOS, Ms. Ms works in triode at the balance point and drops only 33 mV at ss, 0 C, 0.54 V and 59 mV at ff, 70 C, 0.66 V (headroom bench, extracted core), so it is not a saturated tail. For a differential input the common source node stays still and the pair keeps its full body transconductance. As VSTOR falls, Ms bounds the pair current near 1.25 times its balance value.
 
 ```
                  fw_divider                                  fw_core
  vstor -- Rtop 36u --+-- tap ----------------------> tap -+
-                     Rmid 17u                             |  fw_bias --vb--> fw_preamp --pre--> fw_gain --> fw_inverter --+--> uv
-                     +-- hyst -- MH drain                 |   (M0)          (Ms, M1..M10)      (M11, M12)   (M13, M14)     |
-                     Rbot 1u     MH gate <-- uv ----------+------------------------------------------------------------------+
-                     vss         MH source -- vss         |
+                     Rmid 17u                             |  fw_bias --vb--> fw_preamp --pre--> fw_gain --out--> fw_inverter --+--> uv
+                     +-- hyst -- MH drain                 |   (M0)          (Ms, M1..M10)      (M11, M12)  |    (M13, M14)     |
+                     Rbot 1u     MH gate <-- uv ----------+                                  fw_hold ------+-------------------+
+                     vss         MH source -- vss         |                                  (timer, Mh, Mu)
  vref --+-- Rcomp 12u -- ref ----------------------> ref -+  (M2 wells)
         +------------------------------------------> vref-+  (M0 and M12 wells)
  ibias <- 5 nA ------------------------------------> ibias+  (M0 gate and drain)
@@ -29,45 +31,53 @@ The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt).
 | ibias | input | 5 nA drawn out of the pin, pin at 0.1 V or more | bias current, the pin is the M0 gate and drain |
 | uv | output | vdd domain, CMOS | high while VSTOR is below the trip |
 
+## Start-up
+
+At power-up the preamplifier takes tens of microseconds to settle, and until it has, the gain stage would report a good rail whatever VSTOR is. The power-up hold `fw_hold` therefore keeps `uv` high from the moment VDD passes 0.5 V. A `vb`-biased PMOS charges a 0.5 pF MIM capacitor, and while it is low a clamp holds the gain-stage output low and a PMOS pulls `uv` up. With VSTOR at 1.8 V, `uv` falls 325 us after VDD passes 0.5 V at tt, 540 us at ss, 0 C, 0.54 V and 11 us at ff, 70 C, 0.66 V (startup bench, extracted core). Every bench therefore holds its stimulus 1 ms after power-up. When VDD falls below the timer, a PMOS from the timer to `vdd` discharges it, so a dropout re-arms the hold. The startup bench checks a 1 us power-up at VSTOR 1.15 V and at 0 V, a 50 us dropout, power-ups 0.1 ms and 0.4 ms after VDD went off, and a 10 ms VDD ramp at VSTOR 1.35 V, at which `uv` must end low.
+
+The hold works down to VDD 0.54 V. At VDD 0.5 V, ss and 0 C, `uv` lags a power-up 0.1 ms after VDD went off by about 5 us on the extracted core, which is why the stretch row at VDD 0.5 V is missed there.
+
 ## Results
 
-Every figure below comes from the schematic, from `signoff run signoff/frost_warden.toml` at the first commit that builds the whole monitor, unless the row says otherwise. The core is not drawn yet, so the rows that the specification holds on the extracted core are judged on the schematic. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors, and ff 70 C 0.66 V with low resistors.
+Every figure below comes from `signoff run signoff/frost_warden.toml` on the circuits and layout of the commit that carries this table, with the extracted core (`fw_core`, C only) with the divider and MH on the schematic, unless the row says otherwise. The sign-off tool reports such whole-monitor rows as met on the schematic, because the divider is still a schematic. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors and capacitors, and ff 70 C 0.66 V with low ones.
 
-| Row | Limit | tt | Worst | Worst corner | Status | Run |
+| Row | Limit | tt | Worst | Worst corner | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Falling trip | 1.17 to 1.23 V | 1.1984 V | 1.1902 V | ss | met on the schematic | signoff run, schematic |
-| Hysteresis | 30 to 60 mV | 48.6 mV | 49.1 mV | ff | met | signoff run, schematic |
-| Trip shift across VDD 0.54 to 0.66 V | at most 6 mV | 3.07 mV | 4.99 mV | ss | met | signoff run, schematic |
-| Offset sigma, 30 samples at tt | at most 4 mV | 3.27 mV | 3.27 mV | tt | met on the schematic | signoff run, schematic |
-| Offset sigma, stretch | at most 2 mV | 3.27 mV | 3.27 mV | tt | missed (stretch) | signoff run, schematic |
-| Delay on a 1 V/ms ramp | at most 50 us | 38.9 us | 42.9 us | ss | met on the schematic | signoff run, schematic |
-| VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 30.1 to 84.2 nA | 84.2 nA | tt, VSTOR 0 V | met | signoff run, schematic |
-| Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met | signoff run, schematic |
-| Function, typical and every corner | works = 1 | 1 | 1 | all | met | signoff run, schematic |
-| Function at VDD 0.5 V, stretch | works = 1 | 1 | no figure | ss | not measured at ss (stretch) | signoff run, schematic |
-| Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.735 | ff | met | signoff run, schematic |
-| Alpha under mismatch, 30 samples a corner | below 0.9 | 0.751 | 0.751 | tt, sample 17 | met | signoff run, schematic |
-| Function with the input PNPs (own row) | works = 1 | 1 | 1 | all | met | signoff run, schematic |
+| Falling trip | 1.17 to 1.23 V | 1.2000 V | 1.1927 V, 1.2093 V | ss, ff | met | extracted core |
+| Hysteresis | 30 to 60 mV | 48.6 mV | 48.0 mV, 48.8 mV | ss, ff | met | extracted core |
+| Trip shift across VDD 0.54 to 0.66 V | at most 6 mV | 2.59 mV | 4.09 mV | ss | met | extracted core |
+| Offset sigma, 30 samples at tt | at most 4 mV | 2.98 mV | 2.98 mV | tt | met | extracted core |
+| Offset sigma, stretch | at most 2 mV | 2.98 mV | 2.98 mV | tt | missed (stretch) | extracted core |
+| Delay on a 1 V/ms ramp | at most 50 us | 36.5 us | 41.9 us | ss | met | extracted core |
+| VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 31.1 to 78.4 nA | 78.4 nA | tt, VSTOR 0 V | met | extracted core |
+| Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met | schematic divider |
+| Function, typical and every corner | works = 1 | 1 | 1 | all | met | extracted core |
+| Function at VDD 0.5 V, stretch | works = 1 | 1 | 0 | ss | missed (stretch) | extracted core |
+| Function under mismatch, 30 samples a corner (own row) | works = 1 | 1 | 1 | all 90 samples | met | extracted core |
+| Function with the input PNPs (own row) | works = 1 | 1 | 1 | all | met | extracted core |
+| Start-up (own row) | works = 1 | 1 | 1 | all | met | extracted core |
+| Headroom at the trip (own row) | at least 0.1 V | 0.225 V | 0.124 V | ss, M1 halves | met | extracted core |
+| Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.734 | tt | met | extracted core |
+| Alpha under mismatch, 30 samples a corner | below 0.9 | 0.747 | 0.747 | tt, sample 4 | met | extracted core |
 | Model against transistors | at most 5 mV | | | | model not built | none |
 
-The two offset figures below come from `make offset-corners` (the offset bench with 30 samples at each corner, schematic). They are design checks outside CI and gate nothing.
+`signoff run signoff/fw_core.toml` judges the drawn core alone: DRC clean in KLayout and Magic, LVS matched with every body terminal, 17,262 um2, and alpha 0.734 at tt, 0.720 at ss and 0.733 at ff on the extracted core. Its planted fault (an M1 well merged with an M2 well) fails LVS.
 
-| Corner | Offset sigma |
-|---|---|
-| ss 0 C 0.54 V | 3.47 mV |
-| ff 70 C 0.66 V | 3.06 mV |
+The figures below come from runs outside CI and gate nothing.
+
+| Run | Figure | Netlist |
+|---|---|---|
+| `make offset-corners`, 30 samples at ss 0 C 0.54 V | offset sigma 3.13 mV | extracted core |
+| `make offset-corners`, 30 samples at ff 70 C 0.66 V | offset sigma 2.85 mV | extracted core |
+| `make crossings`, ss 0 C 0.54 V and ff 70 C 0.54 V, each with high and low resistors | every block works and every row holds, worst delay 33.8 us, worst headroom 0.125 V | schematic |
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the divider current is simulated without it. Counted by hand from the kit's coefficients, the worst divider current is 53.2 nA (low resistors, 70 C, `uv` high), which is still under the 60 nA limit.
 
+![Drawn comparator core](doc/fw_core_layout.png)
+
 ## Running it
 
-You need the tools of this machine kind where they lie: ngspice 45, the SKY130 PDK under `PDK_ROOT`, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project needs `signoff` for every row of the specification. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-
-Run the monitor (the function and trip benches at the typical corner, which print `works`, the trip points and the hysteresis):
-
-```
-make demo
-```
+You need the tools of this machine kind where they lie: ngspice 45, Magic and Netgen with the SKY130 PDK under `PDK_ROOT`, KLayout, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project needs `signoff` for every row of the specification. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the tests of the measurement code:
 
@@ -75,11 +85,18 @@ Run the tests of the measurement code:
 make check
 ```
 
-Both commands first make a Python environment in `build/venv` with numpy, scipy and pytest. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+Draw the core and run the monitor (the function and trip benches at the typical corner, on the extracted core):
+
+```
+make layout
+make demo
+```
+
+The Python environment in `build/venv` (numpy, scipy, pytest) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, and `make layout-plot` redraws the layout picture.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through real source impedances (VSTOR through 1 kOhm, `vref` through 100 kOhm, `ibias` from an nfet_01v8 mirror whose diode takes 5 nA, `uv` loaded with 20 fF), writes an ASCII raw record, and `benches/measure.py` turns the record into figures. A deck marks in two extra sources the level that `uv` must have in each phase and the windows to measure in. The measurement prints no figure when any node leaves -0.1 to 1.9 V, when `ibias` is below 0.1 V in a settled phase, or when `uv` is not at the expected level (the function bench prints `works = 0` for a wrong level or a wrong count of edges).
+Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through real source impedances (VSTOR through 1 kOhm, `vref` through 100 kOhm, `ibias` from an nfet_01v8 mirror whose diode takes 5 nA, `uv` loaded with 20 fF), writes an ASCII raw record, and `benches/measure.py` turns the record into figures. A deck marks in two extra sources the level that `uv` must have in each phase and the windows to measure in. The measurement prints no figure when any node leaves -0.1 to 1.9 V, when `ibias` is below 0.1 V in a settled phase, or when `uv` is not at the expected level (the function and startup benches print `works = 0` for a wrong level or a wrong count of edges).
 
 | Bench | Drives | Prints |
 |---|---|---|
@@ -89,21 +106,24 @@ Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through r
 | offset | fw_core alone, each input through 12 divider units, a 5 V/s ramp on the tap | input_offset (mV) |
 | current | VSTOR held at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V, each reached from above | vdd_current, divider_current (nA) |
 | alpha | fw_core at balance, an AC current into each internal node in turn | alpha, vb |
-| function | power-up at VSTOR 1.8 V and 1.0 V, then 1.8 V to 0 V and back at 1 V/ms | works |
+| function | power-up at VSTOR 1.8 V and 1.0 V, then 1.8 V to 0 V and back at 1 V/ms | works, falling_vstor, rising_vstor (V) |
 | function_pnp | the function bench with the kit's vertical PNP at each input source | works |
+| startup | seven power-up, dropout and slow-ramp runs, each from a discharged circuit | works, startup_time (us) |
+| headroom | fw_core alone at its trip point, reached by a 5 V/s ramp on the tap | vb, headroom, limiter_drop (V) |
 
-Every bench holds its stimulus for 2.5 ms after power-up, because `vb` first overshoots and then settles through the 5 nA sink.
+The alpha and headroom benches read inner nets through `let` vectors, because the extracted core spells them differently from the schematic.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a file, with fw_core and the top frost_warden |
-| benches/ | ngspice decks, their shared frames and the measurement code |
-| signoff/ | the locked limits, the configuration and the list of open items |
+| benches/ | ngspice decks, their shared frames, the measurement code, and the block decks in benches/blocks/ |
+| layout/ | the Magic script that draws fw_core, and the script of its picture |
+| signoff/ | the locked limits, the two configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the layout picture |
 
 ## Status
 
-The whole monitor works on schematic transistors at every corner, and every row except the model's is measured and met. The core is not drawn yet, and the Verilog-A model and the datasheet are not written. `signoff/pending` lists every open item.
+The whole monitor works on transistors at every corner and under mismatch, with its comparator core drawn and extracted, and every locked row except the model's is measured and met. The Verilog-A model and the datasheet are not written yet. `signoff/pending` lists every open item.
