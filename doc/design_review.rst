@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and again after the first circuits, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own), and every bench is run by ``signoff run`` in CI. Figures in the table are on the schematic. Those of the present circuits come from ``signoff run signoff/frost_warden.toml``, those of the first cut from the same run on the first cut, and the junction and PNP currents of R2-1 from block runs of the preamplifier outside the project's benches, whose decks were not kept.
+The plan was reviewed before any circuit work, after the first circuits, and again before the core was drawn, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own) or of ``signoff/fw_core.toml``, and every bench is run by ``signoff run`` in CI. Unless a cell says otherwise, a figure comes from ``signoff run signoff/frost_warden.toml`` on the present circuits, with the extracted core and the divider on the schematic. Block figures come from ``make blocks`` and the crossings from ``make crossings``, both on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before any circuit work, and again after the first circuit
    * - DR1
      - A long pfet_01v8 needs 0.75 V of gate drive for 5 nA at tt and 0.84 V at ss and 0 C, so `vb` would sit below ground at 0.54 V and the trip and delay move far out.
      - Blocks the design
-     - Every PMOS is a pfet_01v8_lvt, and M0 has a W/L of 1.5 (at 1.0, `vb` fell to 0.099 V at ss, 0 C, 0.54 V).
-     - The alpha bench prints `vb` and gmb/gm at every corner. Every bench withholds its figure when `vb` (the ``ibias`` pin) is below 0.1 V in a settled phase (``test_low_bias_gives_no_figure``).
+     - Every PMOS is a pfet_01v8_lvt, and M0 has a W/L of 5 (23.75/4.75). A copy of M0 at W/L 1 in the bias deck gives 0.096 V at ss, 0 C, 0.54 V, the present M0 0.149 V.
+     - The alpha and headroom benches print `vb` at every corner (0.148 V at ss on the extracted core), and the bias deck prints gmb/gm. Every bench withholds its figure when `vb` (the ``ibias`` pin) is below 0.1 V in a settled phase (``test_low_bias_gives_no_figure``).
    * - DR2
      - An ideal 5 nA sink lets `vb` go below ground in simulation while the pair keeps its current, so no row sees DR1.
      - Hides a blocking fault
@@ -25,23 +25,23 @@ The plan was reviewed before any circuit work, and again after the first circuit
    * - DR3
      - With the lvt mismatch coefficient, a pair of 100 um2 a side gives 4.8 mV of offset sigma at tt.
      - Misses a row
-     - About 350 um2 of gate a side in two halves, 72 um2 in M3 and M5, 100 um2 in M9 and M10.
-     - Row ``offset_sigma`` (30 fixed-seed samples at tt), and the same bench with 30 samples at ss and at ff outside CI (``make offset-corners``: 3.47 mV at ss, 3.06 mV at ff, schematic).
+     - About 340 um2 of gate a side in two halves, 72 um2 in M3 and M5, 100 um2 in M9 and M10.
+     - Row ``offset_sigma`` (30 fixed-seed samples at tt, 2.98 mV on the extracted core), and the same bench with 30 samples at ss and at ff outside CI (``make offset-corners``: 3.13 mV at ss, 2.85 mV at ff, extracted core).
    * - DR4
      - Large input devices load the tap and the internal nodes, which eats the delay margin.
      - Margin risk
-     - Pair 2 x 15 nA, output branches 2 x 9 nA, 0.35 um divider units.
-     - Row ``delay`` at every corner, on the schematic until the core is drawn.
+     - Pair 2 x 15 nA, output branches 2 x 9 nA, 0.35 um divider units, and later a small lvt M11 (R3-4).
+     - Row ``delay`` at every corner on the extracted core (41.9 us worst, at ss).
    * - DR5
      - A non-tailed pair has no current bound as VSTOR falls, and at VSTOR 0 V the total passes 120 nA.
      - Misses a row
-     - One series limiter shared by both pair sides bounds the pair current (R2-2 gives why it is shared), and the current bench reads VSTOR at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V. The worst figure is 84.2 nA at VSTOR 0 V.
+     - One series limiter shared by both pair sides bounds the pair current (R2-2 gives why it is shared), and the current bench reads VSTOR at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V. The worst figure is 78.4 nA at VSTOR 0 V.
      - Row ``vdd_current`` at all six points.
    * - DR6
      - A gain-stage load in the `vdd` well copies M0 badly across supply, which moves the trip by about 7 mV.
      - Misses a row
-     - M12 has its body on `vref` and is a scaled copy of M0 and its series device, and M11 is 16/1.
-     - Row ``supply_shift`` at every corner.
+     - M12 has its body on `vref` and is a scaled copy of M0 and its series device, and M11 is an nfet_01v8_lvt of 8/0.5 (W/L 16).
+     - Row ``supply_shift`` at every corner (4.09 mV worst, at ss).
    * - DR7
      - The divider model has DC solutions with units at hundreds of volts, and the hysteresis loop is bistable inside its band.
      - Margin risk
@@ -60,21 +60,121 @@ The plan was reviewed before any circuit work, and again after the first circuit
    * - R2-1
      - At ff, 70 C, 0.66 V and low VSTOR the forward-biased M1 source junction, and in silicon its vertical PNP, draws the current of a per-side limiter and starves the M1 channel, so `uv` reports a collapsed rail as good. With per-side limiters the current bench showed `uv` low at VSTOR 0 V at that corner.
      - Blocks the design
-     - The limiter is shared by both sides, so the junction current is drawn from the common source node and the rest still flows through M1. The kit's vertical PNP, attached at each input source, carries under 2 nA there.
-     - Own row ``function_pnp`` (the function bench with the kit's pnp_05v5 at each input source, every corner), and the current bench at VSTOR 0 V.
+     - The limiter is shared by both sides, so the junction current is drawn from the common source node and the rest still flows through M1. With the tap pulled to 0 V through 10 MOhm at ff, the low-tap deck gives 21.6 nA in M1 against 3.3 nA in M2.
+     - Own row ``function_pnp`` (the function bench with the kit's pnp_05v5 at each input source, every corner), the current bench at VSTOR 0 V, and ``benches/blocks/low_tap.spice``.
    * - R2-2
      - Per-side limiters at 1.5 times the balance current cut the pair's transconductance to about a third, so the offset sigma was 5.39 mV at tt and the limiter mismatch reached the input multiplied by about six.
      - Misses a row
-     - One shared limiter. A differential input leaves the common source node still, so the pair keeps its full transconductance and the limiter mismatch is common to both sides. The offset sigma is 3.27 mV and the worst delay 42.9 us. The alpha bench now injects its AC current into the internal nodes, because a one-sided input drive reads a common-mode share once the sources are joined.
-     - Rows ``offset_sigma`` and ``delay``, and the offset bench at ss and ff outside CI (``make offset-corners``: 3.47 and 3.06 mV).
+     - One shared limiter. A differential input leaves the common source node still, so the pair keeps its full transconductance and the limiter mismatch is common to both sides. The alpha bench injects its AC current into the internal nodes, because a one-sided input drive reads a common-mode share once the sources are joined.
+     - Rows ``offset_sigma`` and ``delay``, and the offset bench at ss and ff outside CI (``make offset-corners``).
+
+   * - R3-1
+     - Power-up reports a good rail that is not there. Without a hold, the startup bench shows `uv` below half VDD for 79 us after a 1 us VDD ramp at VSTOR 1.15 V at ss, 0 C, 0.54 V, 34 us at VSTOR 0 V and 30 us after a 50 us dropout (schematic, with the hold taken out for the run).
+     - Blocks the design
+     - The power-up hold ``fw_hold`` clamps the gain-stage output low and pulls `uv` up until a `vb`-biased timer has charged (540 us at ss, 325 us at tt, 11 us at ff). A PMOS from the timer to `vdd` discharges the timer when VDD drops out. Every bench now holds its stimulus 1 ms after power-up instead of 2.5 ms.
+     - Own row ``startup`` at every corner (seven runs from a discharged circuit, including power-ups 0.1 ms and 0.4 ms after VDD went off), and the function bench, which expects `uv` high from the moment VDD is back at VSTOR 1.0 V, under mismatch in the own row ``function_mismatch``.
+   * - R3-1a
+     - The first hold re-armed badly. On the first drawn core the function bench's power-up 0.1 ms after VDD went off read a good rail for 8 us at ss, and in three of 30 mismatch samples at ss the extracted core read one for 2 to 6 us after the 50 us VDD ramp.
+     - Blocks the design
+     - The discharge device runs from the timer to `vdd`, so it leaks nothing once the timer is charged and can be made wide (40/1), and the inverter PMOS that drives the clamp was made four times stronger. ``doc/notes/power-up-hold.md`` records each sizing case.
+     - Own rows ``startup`` and ``function_mismatch`` (all 90 samples work on the extracted core).
+   * - R3-2
+     - The operating-point figures of the notes had no bench, so no row would see a device leave saturation at a corner.
+     - Margin risk
+     - A headroom bench holds ``fw_core`` at its trip point and prints `vb`, the least drain-source voltage of the pair halves, M4, M6, M10 and M12, and the drop across Ms. The block decks that the notes quote are committed under ``benches/blocks/`` with ``make blocks``. M0 was raised to W/L 5 with the series devices doubled, which lifts `vb` at ss from 0.113 V to 0.148 V.
+     - Own row ``headroom`` at every corner (0.124 V worst, the M1 halves at ss, extracted core), and ``make blocks``.
+   * - R3-3
+     - The input stage is called non-tailed although its sources share a series device.
+     - Minor
+     - Ms is one triode series device shared by both sides. It drops 33 mV at ss, 0 C, 0.54 V and 59 mV at ff, 70 C, 0.66 V at the trip (headroom bench, extracted core), and bounds the pair current near 1.25 times its balance value as VSTOR falls. The README says so.
+     - The ``limiter_drop`` figure of the headroom bench.
+   * - R3-4
+     - The drawn core adds well and wiring capacitance that the schematic lacks, and the schematic delay at ss was 42.9 us against the plan's 40 us.
+     - Margin risk
+     - M11 became an nfet_01v8_lvt of 8/0.5, which unloads `pre` and lowers the gain-stage threshold, so the schematic delay at ss fell to 37.1 us at one finger a device and to 33.7 us once the devices were folded into fingers. The core was then redrawn compactly (17,262 um2 against about 36,800 um2 for the first drawing).
+     - Row ``delay`` on the extracted core (36.5 us at tt, 41.9 us at ss, 31.8 us at ff).
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow (schematic). No block stops working and no row is missed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench and figure
+     - ss 0 C 0.54 V, resistors high
+     - ff 70 C 0.54 V, resistors low
+     - ss 0 C 0.54 V, resistors low
+     - ff 70 C 0.66 V, resistors high
+   * - bias: `vb` (at least 0.1 V)
+     - 0.149 V
+     - 0.463 V
+     - 0.149 V
+     - 0.590 V
+   * - bias: pair current a side
+     - 13.9 nA
+     - 16.5 nA
+     - 13.9 nA
+     - 17.3 nA
+   * - alpha (below 0.9)
+     - 0.718
+     - 0.733
+     - 0.718
+     - 0.735
+   * - gain: M10 headroom at the threshold
+     - 193 mV
+     - 327 mV
+     - 193 mV
+     - 446 mV
+   * - gain: `uv` rising and falling delay
+     - 3.18 and 3.39 us
+     - 2.04 and 2.70 us
+     - 3.18 and 3.39 us
+     - 2.52 and 2.82 us
+   * - divider: falling trip, hysteresis, current at 1.8 V
+     - 1.1996 V, 46.2 mV, 34.8 nA
+     - 1.1997 V, 46.6 mV, 47.1 nA
+     - 1.1996 V, 45.9 mV, 47.1 nA
+     - 1.1997 V, 46.9 mV, 34.8 nA
+   * - startup: works, start-up time
+     - 1, 509 us
+     - 1, 11 us
+     - 1, 418 us
+     - 1, 14 us
+   * - function: works
+     - 1
+     - 1
+     - 1
+     - 1
+   * - headroom (at least 0.1 V)
+     - 0.125 V
+     - 0.215 V
+     - 0.125 V
+     - 0.216 V
+   * - trip: falling trip, hysteresis
+     - 1.1929 V, 47.5 mV
+     - 1.2077 V, 48.1 mV
+     - 1.1930 V, 47.0 mV
+     - 1.2094 V, 48.5 mV
+   * - delay (at most 50 us)
+     - 33.8 us
+     - 26.3 us
+     - 30.8 us
+     - 29.9 us
+
+ngspice drops the temperature coefficient of res_xhigh_po, so the resistor crossings move the divider only with the resistor corner.
 
 Changes to the plan
 -------------------
 
 The circuits differ from the reviewed plan in the points below. Each follows from a case above or from a design note.
 
-- Both pair sides share one series limiter Ms (72/4) on a common source node, in place of one limiter a side (R2-1, R2-2).
+- Both pair sides share one series limiter Ms (144/4) on a common source node, in place of one limiter a side (R2-1, R2-2). It bounds the pair near 1.25 times its balance current, not 1.5 times, because it was widened with M0s when M0 went to W/L 5.
 - Ms, M0s and M12s have their bodies on `vdd`. The preamplifier has no `vref` port, so M0s follows the limiter to stay its exact copy. M0 and M12 keep their bodies on `vref`.
-- M0 is 15/7.5 (W/L 2), M11 is 16/1 and M13 is an nfet_01v8_lvt, for the headroom and delay faults in the design notes.
+- M0 is 23.75/4.75 (W/L 5), far from the plan's W/L of 1, to keep `vb` at 0.148 V at ss. At ff, 70 C the pair then carries 17.4 nA a side at balance instead of 15 nA. M11 is an nfet_01v8_lvt of 8/0.5 and M13 an nfet_01v8_lvt.
+- ``fw_hold`` has the ports ``vdd vss vb out uv``, one more than the plan, because its PMOS Mu pulls `uv` up directly (R3-1).
+- The dummies that close the cross-quad rows sit in their own `vdd` wells with every terminal on `vdd`, not inside the input wells, which keeps their well capacitance off `tap` and `ref`.
 - The alpha bench injects an AC current into each internal node, because a one-sided input drive reads a common-mode share once the sources are joined.
-- Every bench holds its stimulus for 2.5 ms after power-up while `vb` settles.
+- Every bench holds its stimulus 1 ms after power-up, past the power-up hold.
