@@ -76,7 +76,7 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
    * - R3-1a
      - The first hold re-armed badly. On the first drawn core the function bench's power-up 0.1 ms after VDD went off read a good rail for 8 us at ss, and in three of 30 mismatch samples at ss the extracted core read one for 2 to 6 us after the 50 us VDD ramp.
      - Blocks the design
-     - The discharge device runs from the timer to `vdd`, so it leaks nothing once the timer is charged and can be made wide (40/1), and the inverter PMOS that drives the clamp was made four times stronger. ``doc/notes/power-up-hold.md`` records each sizing case.
+     - The discharge device runs from the timer to `vdd`, so it leaks nothing once the timer is charged and can be made wide (40/1), and the inverter PMOS that drives the clamp was made four times stronger. The design note "Power-up hold" records each sizing case.
      - Own rows ``startup`` and ``function_mismatch`` (all 90 samples work on the extracted core).
    * - R3-2
      - The operating-point figures of the notes had no bench, so no row would see a device leave saturation at a corner.

@@ -8,7 +8,7 @@ The extraction adds the capacitance of the wiring and of the input wells to node
 
 ## Fix
 
-The core was redrawn with the wide devices folded into fingers (Ms in 6, the pair halves in 4, M12 and M12s in 3, the loads and mirrors in 2 or 3), which cut the area to 17,262 um2. M11 sits next to M6, so `pre` stays in one channel, and the tracks of `out` and `uv` are kept away from the input and bias nets. The schematic delay at ss fell to 33.7 us with the folded junctions, and the extracted core gives 41.9 us at ss, 36.5 us at tt and 31.8 us at ff. About 8 us is still lost to the drawn capacitance, so the margin to the limit comes from the schematic side (doc/notes/delay-margin.md, "Delay margin for the drawn core").
+The core was redrawn with the wide devices folded into fingers (Ms in 6, the pair halves in 4, M12 and M12s in 3, the loads and mirrors in 2 or 3), which cut the area to 17,262 um2. M11 sits next to M6, so `pre` stays in one channel, and the tracks of `out` and `uv` are kept away from the input and bias nets. The schematic delay at ss fell to 33.7 us with the folded junctions, and the extracted core gives 41.9 us at ss, 36.5 us at tt and 31.8 us at ff. About 8 us is still lost to the drawn capacitance, so the margin to the limit comes from the schematic side (the design note "Delay margin for the drawn core").
 
 A planted circuit fault (M7 and M8 drawn wider) stopped failing its row once the core was simulated from the layout, because the patch changed only the schematic. The fault patch now widens the two devices in the layout script as well, so it reaches the extracted netlist.
 
