@@ -1,10 +1,27 @@
 * frost_warden function bench with input PNPs
-.include benches/monitor.spice
-.include circuits/frost_warden.spice
+.include benches/frame.spice
+.include circuits/fw_core.spice
+.include circuits/fw_divider.spice
+.include benches/function_run.spice
+
+* monitor as its two blocks
+* The core is a direct instance here, so that its inner source node is reached on the extracted netlist too.
+rvstor vstor_source vstor 1k
+xdiv vstor 0 vref tap ref uv fw_divider
+xcore vdd 0 tap ref vref ibias uv fw_core
 
 * vertical PNP of each input side, emitter at the source node, base at the well
-xqm1 0 xdut.tap xdut.xcore.xpre.source sky130_fd_pr__pnp_05v5_W3p40L3p40
-xqm2 0 xdut.ref xdut.xcore.xpre.source sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqm1 0 tap xcore.xpre.source sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqm2 0 ref xcore.xpre.source sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-.include benches/function_run.spice
+.nodeset v(tap)=0.6 v(ref)=0.4 v(xdiv.hyst)=0.033
+
+.control
+set num_threads=1
+tran 20u 8.7m 0 5u
+set filetype=ascii
+write function.raw v(vstor) v(vdd) v(uv) v(ibias) v(tap) v(ref) v(mark_expect) v(mark_window)
+linearize
+write function_nodes.raw
+.endc
 .end
