@@ -94,6 +94,12 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - M11 became an nfet_01v8_lvt of 8/0.5, which unloads `pre` and lowers the gain-stage threshold, so the schematic delay at ss fell to 37.1 us at one finger a device and to 33.7 us once the devices were folded into fingers. The core was then redrawn compactly (17,262 um2 against about 36,800 um2 for the first drawing).
      - Row ``delay`` on the extracted core (36.5 us at tt, 41.9 us at ss, 31.8 us at ff).
 
+   * - R3-5
+     - Once the core was simulated from its layout, the function bench with PNPs attached them to a net name that the extracted core spells differently (``xpre_source``), so the row ran with the PNP emitters on a floating node.
+     - Hides a fault
+     - The bench instantiates the divider and the core directly, so that the sign-off tool maps the inner net of the extracted core, and the alpha and headroom benches read inner nets through `let` vectors for the same reason.
+     - Own row ``function_pnp`` at every corner, with the PNPs on the extracted core's source node.
+
 Crossings
 ---------
 
