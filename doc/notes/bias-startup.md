@@ -8,15 +8,17 @@ At power-up the PMOS gate capacitance couples `vb` up with VDD, and only the 5 n
 
 ## Fix
 
-M0 is 15/7.5 (W/L 2). The shorter series devices cut the gate area on `vb` to 1,605 um2. Every bench holds its stimulus for 2.5 ms after power-up before it expects a level on `uv`, because that settling is a property of the design (the datasheet will state it as the start-up time).
+M0 became 15/7.5 (W/L 2), and the shorter series devices cut the gate area on `vb` to 1,605 um2. Every bench held its stimulus for 2.5 ms after power-up before it expected a level on `uv`, because that settling is a property of the design.
+
+Both parts have since been superseded. M0 is now 23.75/4.75 (W/L 5) with M0s at 24/4, which lifts `vb` further when slow and cold, as recorded in *Delay margin for the drawn core*. With those sizes and the timer device Mc of the power-up hold, the gate area on `vb` is 2,172 um2. The benches now hold their stimulus 1 ms after power-up, because the hold keeps `uv` high until the preamplifier has settled, as recorded in *Power-up hold*.
 
 | `vb` | tt 27 C 0.60 V | ss 0 C 0.54 V | ff 70 C 0.66 V |
 |---|---|---|---|
-| M0 15/7.5 (W/L 2), as built | 0.319 V | 0.113 V | 0.557 V |
-| M0 7.5/7.5 (W/L 1) | 0.305 V | 0.096 V | 0.545 V |
+| M0 23.75/4.75 (W/L 5) and M0s 24/4, as built | 0.355 V | 0.149 V | 0.590 V |
+| M0 7.5/7.5 (W/L 1) and M0s 12/4 | 0.305 V | 0.096 V | 0.545 V |
 
-At the monitor's trip point the headroom bench reads `vb` at 0.113 V at ss, 0 C and 0.54 V, the same as the bias deck.
+At the monitor's trip point the headroom bench reads `vb` at 0.148 V at ss, 0 C and 0.54 V, on the extracted core and on the schematic alike, within 1 mV of the bias deck.
 
 ## Runs
 
-The `vb` levels come from `benches/blocks/bias.spice` (`make blocks`, schematic), which carries a copy of the bias diode with M0 at W/L 1 beside the core, and from the headroom bench (`signoff sim signoff/frost_warden.toml headroom --corner ss_0C_0v54`, schematic). The gate areas are sums of the drawn W times L. The circuit with the first limiters was not committed, so its settling time and the late `uv` level are described and not quoted from a run.
+The `vb` levels come from `benches/blocks/bias.spice` (`make blocks`, schematic), which carries a copy of the bias diode with M0 at W/L 1 and the former M0s beside the core, and from the headroom bench (`signoff sim signoff/frost_warden.toml headroom --corner ss_0C_0v54`, extracted core with the divider on the schematic, and again with `--schematic`). No committed deck carries M0 at W/L 2, so its levels are not quoted. The gate areas are sums of W times L over the devices whose gate is on `vb`. The circuit with the first limiters was not committed, so its settling time and the late `uv` level are described and not quoted from a run.
