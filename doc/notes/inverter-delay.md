@@ -12,12 +12,12 @@ M13 is an nfet_01v8_lvt and M14 is 2 um long.
 
 | Figure | Corner | First cut (nfet_01v8 M13, 1 um M14) | As built |
 |---|---|---|---|
-| Falling edge of `uv` after `pre` crosses the threshold | ss 0 C 0.54 V | 4.68 us | 3.76 us |
-| Falling edge of `uv` after `pre` crosses the threshold | tt 27 C 0.60 V | 3.88 us | 3.38 us |
+| Falling edge of `uv` after `pre` crosses the threshold | ss 0 C 0.54 V | 4.37 us | 3.39 us |
+| Falling edge of `uv` after `pre` crosses the threshold | tt 27 C 0.60 V | 3.53 us | 3.00 us |
 | Supply current, input high (M14 off) | ff 70 C 0.66 V | 1.99 nA | 0.41 nA |
 
 The delay is taken from `pre` crossing the gain-stage threshold to `uv` falling through half VDD, with `pre` ramped down at 10 mV/us through 1 MOhm.
 
 ## Runs
 
-The figures come from `benches/blocks/gain.spice` (`make blocks`, schematic), which drives a gain stage and inverter of each kind, each chain from its own bias diode, and holds an inverter of each kind on its own supply for the leakage.
+The figures come from `benches/blocks/gain.spice` (`make blocks`, schematic), which drives the present gain stage (M11 an nfet_01v8_lvt of 8/0.5) into an inverter of each kind, each chain from its own bias diode, and holds an inverter of each kind on its own supply for the leakage.
