@@ -14,12 +14,13 @@ With the tap pulled to 0 V through 10 MOhm and ref at the reference, the pair re
 
 | Figure | tt 27 C 0.60 V | ss 0 C 0.54 V | ff 70 C 0.66 V |
 |---|---|---|---|
-| M1 channel current | 35.2 nA | 39.5 nA | 20.8 nA |
-| M2 channel current | 2.05 nA | 2.66 nA | 3.51 nA |
-| M1 well current (through the pull-down) | 2.89 nA | 0.27 nA | 14.6 nA |
-| Common source node above the tap | 0.468 V | 0.457 V | 0.409 V |
-| `pre` below `vdd` | 0.002 mV | 0.12 mV | 0.05 mV |
+| M1 channel current | 32.8 nA | 34.7 nA | 23.6 nA |
+| M2 channel current | 1.43 nA | 2.22 nA | 3.10 nA |
+| M1 well current (through the pull-down) | 1.96 nA | 0.13 nA | 12.8 nA |
+| Ms current | 36.2 nA | 37.1 nA | 39.6 nA |
+| Common source node above the tap | 0.461 V | 0.449 V | 0.410 V |
+| `pre` below `vdd` | 0.002 mV | 0.001 mV | 0.037 mV |
 
 ## Runs
 
-The currents come from `benches/blocks/low_tap.spice` (`make blocks`, schematic). The well current is the tap voltage over the 10 MOhm pull-down. The circuit with per-side limiters was not committed, so its failure is described and not quoted from a run.
+The currents come from `benches/blocks/low_tap.spice` (`make blocks`, schematic), with Ms at 144/4 and the pair halves at 35.6/4.75. The well current is the tap voltage over the 10 MOhm pull-down. The circuit with per-side limiters was not committed, so its failure is described and not quoted from a run.
