@@ -12,7 +12,7 @@ The bias node sits at `vdd` less the drop of M0s and the gate voltage of M0. Rai
 
 M11 is an nfet_01v8_lvt of 8/0.5. It keeps the W/L of 16, has a quarter of the gate area, and its lower threshold shortens the swing of `pre` and leaves M10 196 mV at ss instead of 135 mV. The delay at ss fell to 36.3 us and the trip shift to 4.24 mV.
 
-M0 is 23.75/4.75 (W/L 5) at its former gate area, and the pair halves (35.6/4.75) and M12 (71.25/4.75) follow its length, so every copy keeps its ratio, its gate area and its width bin. M0s, Ms and M12s are twice as wide at the same length, so the series devices stay in triode at the higher `vb`. The pair current at VSTOR 0 V is then 36.5 nA at tt, about 1.25 times its balance value, where it was 40.1 nA before. The gate area on `vb` grows to 2,088 um2, and `vb` still settles within 2 mV in 0.20 ms at ss, well inside the 2.5 ms hold of every bench. At ff, 70 C the higher aspect ratio leaves M0 at an even lower source-drain voltage, so each pair side carries 17.4 nA at balance where it carried 15.9 nA.
+M0 is 23.75/4.75 (W/L 5) at its former gate area, and the pair halves (35.6/4.75) and M12 (71.25/4.75) follow its length, so every copy keeps its ratio, its gate area and its width bin. M0s, Ms and M12s are twice as wide at the same length, so the series devices stay in triode at the higher `vb`. The pair current at VSTOR 0 V is then 36.5 nA at tt, about 1.25 times its balance value, where it was 40.1 nA before. The gate area on `vb` grows to 2,088 um2 (2,172 um2 with the timer device Mc of the power-up hold), and `vb` still settles within 2 mV in 0.20 ms at ss. That is inside the 1 ms for which every bench now holds its stimulus after power-up, past the hold that *Power-up hold* describes. At ff, 70 C the higher aspect ratio leaves M0 at an even lower source-drain voltage, so each pair side carries 17.4 nA at balance where it carried 15.9 nA.
 
 | Step | Change | Delay at ss (us) | Trip shift at ss (mV) | Other figures | Kept |
 |---|---|---|---|---|---|
@@ -30,10 +30,16 @@ M0 is 23.75/4.75 (W/L 5) at its former gate area, and the pair halves (35.6/4.75
 
 With steps 3, 5 and 6 the delay at ss is 37.1 us, and 38.6 us with 150 fF more on `tap`. The monitor also works at VDD 0.5 V at ss, 0 C.
 
+## Drawn core
+
+The figures above are schematic figures with every device in one finger. On the drawn core the whole-monitor delay bench gives 36.5 us at tt, 41.9 us at ss, 0 C and 0.54 V and 31.8 us at ff, 70 C and 0.66 V, inside the specification's 50 us, and the supply bench gives a trip shift of 4.09 mV at ss. The schematic gives 33.8 us at ss once the devices are folded into fingers as drawn, because the folded source and drain junctions are smaller. The extracted core thus adds 8.1 us at ss, more than the 1.5 us that 150 fF on `tap` cost above.
+
 ## Offset
 
-The offset sigma is 3.15 mV at tt over 30 samples, where it was 3.27 mV. A sigma of 2 mV needs about 2.6 times the gate area of every matched device, because the pair alone accounts for only about 2.6 mV of the total. Step 7 tried that at the same currents and gave 1.98 mV, but the tap, side and mirror capacitances grow with the area and the delay at ss rose to 74.2 us. Holding the delay would take about 2.6 times the current as well, far beyond the current limit, so the stretch offset is not within reach of this topology.
+The offset sigma is 3.15 mV at tt over 30 samples, where it was 3.27 mV. On the drawn core the offset bench now gives 2.98 mV at tt over 30 samples. A sigma of 2 mV needs about 2.6 times the gate area of every matched device, because the pair alone accounts for only about 2.6 mV of the total. Step 7 tried that at the same currents and gave 1.98 mV, but the tap, side and mirror capacitances grow with the area and the delay at ss rose to 74.2 us. Holding the delay would take about 2.6 times the current as well, far beyond the current limit, so the stretch offset is not within reach of this topology.
 
 ## Runs
 
-The delay, trip shift, `vb` and offset figures come from single benches (`signoff sim signoff/frost_warden.toml delay`, `supply`, `alpha`, `function` and `offset --samples 30`, schematic), at ss_0C_0v54 unless a corner is named. The figures with 150 fF more on `tap`, the lag breakdown, the source-drain voltages at the gain-stage threshold and the Ms currents come from copies of the delay and current decks run outside the project's benches (schematic, decks not kept). The VDD currents come from the current bench at tt_27C_0v60 (schematic).
+The delay, trip shift, `vb` and offset figures come from single benches (`signoff sim signoff/frost_warden.toml delay`, `supply`, `alpha`, `function` and `offset --samples 30`, on the schematic, which these commands now reach only with `--schematic`), at ss_0C_0v54 unless a corner is named. The figures with 150 fF more on `tap`, the lag breakdown, the source-drain voltages at the gain-stage threshold and the Ms currents come from copies of the delay and current decks run outside the project's benches (schematic, decks not kept). The VDD currents come from the current bench at tt_27C_0v60 (schematic).
+
+The figures of the drawn core come from the delay bench at the three corners (`signoff sim signoff/frost_warden.toml delay --corner C`, extracted core with the divider on the schematic), from the same bench at ss_0C_0v54 with `--schematic`, from the supply bench at ss_0C_0v54 (extracted core), and from `signoff sim signoff/frost_warden.toml offset --corner tt_27C_0v60 --samples 30` (extracted core).
