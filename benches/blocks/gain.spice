@@ -16,8 +16,8 @@ Cwire out vss 1f
 * gain stage with M11 at W/L 8, the width that left M10 short of headroom
 .subckt gain_narrow vdd vss pre vb vref out
 XM11 out pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM12s load_source vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XM12 out vb load_source vref sky130_fd_pr__pfet_01v8_lvt w=45 l=7.5 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+XM12s load_source vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=3 ad=13.92 as=13.92 pd=97.16 ps=97.16
+XM12 out vb load_source vref sky130_fd_pr__pfet_01v8_lvt w=71.25 l=4.75 nf=3 ad=13.775 as=13.775 pd=96.16 ps=96.16
 .ends gain_narrow
 
 * supply, and the bias pin loaded by a preamplifier with both inputs at the reference
