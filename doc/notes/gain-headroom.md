@@ -13,9 +13,10 @@ M11 became 16/1 (W/L 16), which lowered its gate voltage at 15 nA. That fix has 
 | M10 headroom at the threshold | tt 27 C 0.60 V | ss 0 C 0.54 V | ff 70 C 0.66 V |
 |---|---|---|---|
 | M11 nfet_01v8_lvt 8/0.5, as built | 312 mV | 193 mV | 446 mV |
+| M11 nfet_01v8 8/1, the first cut | 219 mV | 111 mV | 343 mV |
 
 In the whole monitor at its trip point, the headroom bench reads 190 mV for M10 at ss, 0 C and 0.54 V on the extracted core (192 mV on the schematic). The least drain-source voltage of the devices that must stay saturated there is 124 mV (the M1 halves), 125 mV on the schematic. The own row `headroom` holds that figure to at least 0.1 V at every corner.
 
 ## Runs
 
-The threshold comes from a DC sweep of `pre` in `benches/blocks/gain.spice` (`make blocks`, schematic). The deck's copy of the gain stage with M11 at 8/1 still carries M12 at 45/7.5 and M12s at 36/4. Those were three times the former M0 and M0s but are only 1.2 and 1.5 times the present ones in W/L, so that copy no longer runs at 15 nA and its reading is not quoted. No committed deck carries the 16/1 stage. The whole-monitor figures come from the headroom bench (`signoff sim signoff/frost_warden.toml headroom --corner ss_0C_0v54`, extracted core with the divider on the schematic, and again with `--schematic`).
+The threshold comes from a DC sweep of `pre` in `benches/blocks/gain.spice` (`make blocks`, schematic). The deck also carries a copy of the gain stage with M11 as an nfet_01v8 of 8/1 and the present M12 and M12s. No committed deck carries the 16/1 stage, so its figures are not quoted. The whole-monitor figures come from the headroom bench (`signoff sim signoff/frost_warden.toml headroom --corner ss_0C_0v54`, extracted core with the divider on the schematic, and again with `--schematic`).
