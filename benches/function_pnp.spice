@@ -15,13 +15,4 @@ xqm1 0 tap xcore.xpre.source sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqm2 0 ref xcore.xpre.source sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .nodeset v(tap)=0.6 v(ref)=0.4 v(xdiv.hyst)=0.033
-
-.control
-set num_threads=1
-tran 20u 8.7m 0 5u
-set filetype=ascii
-write function.raw v(vstor) v(vdd) v(uv) v(ibias) v(tap) v(ref) v(mark_expect) v(mark_window)
-linearize
-write function_nodes.raw
-.endc
 .end
