@@ -118,7 +118,7 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a file, with fw_core and the top frost_warden |
-| benches/ | ngspice decks, their shared frames, the measurement code, and the block decks in benches/blocks/ |
+| benches/ | ngspice decks, their shared frames, the measurement code, the bench list that both monitor configurations include, and the block decks in benches/blocks/ |
 | layout/ | the Magic script that draws fw_core, and the script of its picture |
 | signoff/ | the locked limits, the two configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
