@@ -82,7 +82,7 @@ XRcomp10 comp9 comp10 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp11 comp10 comp11 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp12 comp11 ref vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 
-* Estimated wire loads, removed when the core is drawn
+* estimated wire loads, until the divider is drawn
 Ctap tap vss 10f
 Cref ref vss 10f
 
