@@ -1,0 +1,67 @@
+* frost_warden model bench, preamplifier with pre held at the threshold
+.include header.spice
+.include cells.spice
+.include probe.spice
+.include params.spice
+.include frame.spice
+.include input_string.spice
+
+vvdd vdd 0 {vdd}
+vtapin tap_source 0 dc {vref} ac 0
+xtap tap_source tap_string 0 input_string
+vtapmeter tap_string tap 0
+xref vref ref 0 input_string
+xmh 0 uv 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vpre pre 0 dc {v_threshold} ac 0
+xdut vdd 0 tap ref vref ibias uv pre fw_core_probe
+
+.nodeset v(tap)={vref} v(ref)={vref}
+
+.control
+set num_threads=1
+
+* preamplifier current into pre against the input
+dc vtapin $&tap_low $&tap_high 0.5m
+let input = v(tap) - v(ref)
+let current = i(vpre)
+wrdata core_transconductance.txt input current v(ibias)
+
+* admittance of pre at the threshold
+alter vpre acmag = 1
+ac dec 10 1 1e6
+let admittance = -i(vpre)
+wrdata core_admittance.txt real(admittance) imag(admittance)
+
+* tap input capacitance
+alter vpre acmag = 0
+alter vtapin acmag = 1
+ac dec 10 1 1e3
+let admittance = i(vtapmeter) / v(tap)
+wrdata core_tap.txt real(admittance) imag(admittance)
+destroy all
+
+* pre capacitance over its swing from the low rail to the threshold
+alter vtapin acmag = 0
+alter vpre acmag = 1
+let step = 0
+while step < swing_points
+  let v_now = pre_low + (v_threshold - pre_low) * step / (swing_points - 1)
+  alter vpre dc = $&v_now
+  ac lin 1 10 10
+  let c_now = imag(-i(vpre)) / (2 * pi * 10)
+  echo "pre_capacitance $&v_now $&c_now"
+  destroy all
+  let step = step + 1
+end
+let step = 0
+while step < swing_points
+  let v_now = v_threshold - fine_span + fine_span * step / (swing_points - 1)
+  alter vpre dc = $&v_now
+  ac lin 1 10 10
+  let c_now = imag(-i(vpre)) / (2 * pi * 10)
+  echo "pre_capacitance $&v_now $&c_now"
+  destroy all
+  let step = step + 1
+end
+.endc
+.end

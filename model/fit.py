@@ -1,0 +1,193 @@
+"""frost_warden model parameter fit"""
+
+import math
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+DIVIDER_UNITS = (36, 17, 1)
+
+# parameters of the Verilog-A model, in the order of its .model card
+CARD_ORDER = ("n_top", "n_mid", "n_bottom", "r_unit", "r_switch", "v_switch", "c_tap",
+              "gm", "i_max", "v_offset", "r_out", "f_pole", "v_threshold", "v_edge",
+              "i_bias", "v_bias", "n_bias", "i_supply_high", "i_supply_low", "t_hold")
+
+
+class FitError(Exception):
+    """A record that can't give a model parameter."""
+
+
+def record(name, *columns, least=2):
+    """Columns as float arrays of one length, finite, with at least `least` points."""
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    lengths = {len(array) for array in arrays}
+    if len(lengths) != 1:
+        raise FitError(f"{name}: columns of unequal length {sorted(lengths)}")
+    if lengths.pop() < least:
+        raise FitError(f"{name}: fewer than {least} points")
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise FitError(f"{name}: a value is not finite")
+    return arrays
+
+
+def single_crossing(x, y, level, edge, name):
+    """x at the one crossing of y through level, rising or falling with x."""
+    above = y > level
+    if edge == "rise":
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+        wrong = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+        wrong = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(steps) != 1 or len(wrong):
+        raise FitError(f"{name}: {len(steps)} {edge} and {len(wrong)} opposite crossings, not one {edge}")
+    step = steps[0]
+    share = (level - y[step]) / (y[step + 1] - y[step])
+    return float(x[step] + share * (x[step + 1] - x[step]))
+
+
+def divider(vstor_good, tap_good, current_good, vstor_uv, tap_uv, units=DIVIDER_UNITS):
+    """Divider ratios in both uv states, the unit resistance and the MH on-resistance."""
+    n_top, n_mid, n_bottom = units
+    total = n_top + n_mid + n_bottom
+    record("divider", [vstor_good, tap_good, current_good, vstor_uv, tap_uv], least=5)
+    if vstor_good <= 0 or vstor_uv <= 0 or current_good <= 0:
+        raise FitError("divider: VSTOR or its current is not positive")
+    ratio_good = tap_good / vstor_good
+    ratio_uv = tap_uv / vstor_uv
+    if not 0 < ratio_uv < ratio_good < 1:
+        raise FitError(f"divider: ratios {ratio_good:.5g} (uv low) and {ratio_uv:.5g} (uv high) out of order")
+
+    # bottom of the divider with MH on, in units, from the uv-high ratio
+    bottom_on = (ratio_uv * (n_top + n_mid) - n_mid) / (1 - ratio_uv)
+    if not 0 < bottom_on < n_bottom:
+        raise FitError(f"divider: MH-on bottom of {bottom_on:.4g} units is outside 0 to {n_bottom}")
+    r_unit = vstor_good / (current_good * total)
+    r_switch = r_unit * bottom_on * n_bottom / (n_bottom - bottom_on)
+    return {"ratio_good": ratio_good, "ratio_uv": ratio_uv, "r_unit": r_unit, "r_switch": r_switch,
+            "n_top": n_top, "n_mid": n_mid, "n_bottom": n_bottom}
+
+
+def switch_threshold(v_gate, ratio):
+    """MH gate voltage halfway between the two divider ratios."""
+    v_gate, ratio = record("switch", v_gate, ratio, least=3)
+    order = np.argsort(v_gate)
+    v_gate, ratio = v_gate[order], ratio[order]
+    if ratio[-1] >= ratio[0]:
+        raise FitError("switch: the ratio does not fall as the MH gate rises")
+    return single_crossing(v_gate, ratio, 0.5 * (ratio[0] + ratio[-1]), "fall", "switch")
+
+
+def tap_capacitance(frequency, response, r_thevenin):
+    """Tap capacitance from the low-frequency group delay of tap over VSTOR."""
+    frequency, real, imaginary = record("tap response", frequency, response.real, response.imag)
+    if r_thevenin <= 0:
+        raise FitError("tap response: Thevenin resistance is not positive")
+    omega = 2 * math.pi * frequency
+    phase = np.unwrap(np.angle(real + 1j * imaginary))
+    delay = -phase[0] / omega[0]
+    if delay <= 0:
+        raise FitError("tap response: tap leads VSTOR")
+    if omega[0] * delay > 0.2:
+        raise FitError("tap response: the lowest frequency is not below the pole")
+    return delay / r_thevenin
+
+
+def threshold(v_pre, uv, vdd):
+    """pre at which uv rises through half VDD, and the output stage's width referred to pre."""
+    v_pre, uv = record("threshold", v_pre, uv, least=5)
+    order = np.argsort(v_pre)
+    v_pre, uv = v_pre[order], uv[order]
+    v_threshold = single_crossing(v_pre, uv, vdd / 2, "rise", "threshold")
+    near = (uv > 0.25 * vdd) & (uv < 0.75 * vdd)
+    if np.count_nonzero(near) >= 2:
+        slope = np.polyfit(v_pre[near], uv[near], 1)[0]
+    else:
+        index = np.searchsorted(v_pre, v_threshold)
+        index = min(max(index, 1), len(v_pre) - 1)
+        slope = (uv[index] - uv[index - 1]) / (v_pre[index] - v_pre[index - 1])
+    if slope <= 0:
+        raise FitError("threshold: uv does not rise with pre")
+    return v_threshold, vdd / (2 * slope)
+
+
+def transconductance(v_input, i_pre, window=3e-3):
+    """Offset, Gm and current limit from the current into pre against tap minus ref.
+
+    The current must fall as tap rises. The offset is tap minus ref where it crosses zero.
+    """
+    v_input, i_pre = record("transconductance", v_input, i_pre, least=8)
+    order = np.argsort(v_input)
+    v_input, i_pre = v_input[order], i_pre[order]
+    if i_pre[-1] >= i_pre[0]:
+        raise FitError("transconductance: the current rises with tap, so the sign is swapped")
+    v_offset = single_crossing(v_input, i_pre, 0.0, "fall", "transconductance")
+
+    # Gm as the slope around the offset
+    near = np.abs(v_input - v_offset) <= window
+    if np.count_nonzero(near) < 3:
+        raise FitError("transconductance: fewer than three points around the offset")
+    gm = -float(np.polyfit(v_input[near] - v_offset, i_pre[near], 1)[0])
+
+    # current limit of the tanh with offset and Gm held
+    def misfit(i_max):
+        return float(np.sum((i_pre - i_max * np.tanh(gm * (v_offset - v_input) / i_max)) ** 2))
+
+    largest = float(np.max(np.abs(i_pre)))
+    result = minimize_scalar(misfit, bounds=(0.2 * largest, 20 * largest), method="bounded",
+                             options={"xatol": 1e-4 * largest})
+    if not result.success:
+        raise FitError("transconductance: the current-limit fit did not converge")
+    return {"v_offset": v_offset, "gm": gm, "i_max": float(result.x)}
+
+
+def output_admittance(frequency, admittance):
+    """Output resistance and capacitance of pre from its lowest-frequency admittance."""
+    frequency, real, imaginary = record("admittance", frequency, admittance.real, admittance.imag)
+    if real[0] <= 0 or imaginary[0] <= 0:
+        raise FitError("admittance: pre is not a resistance with a capacitance at the lowest frequency")
+    return 1 / real[0], imaginary[0] / (2 * math.pi * frequency[0])
+
+
+def swing_capacitance(v_pre, c_pre):
+    """Mean capacitance of pre over the swing that the samples span (charge over swing)."""
+    v_pre, c_pre = record("swing", v_pre, c_pre, least=3)
+    order = np.argsort(v_pre)
+    v_pre, c_pre = v_pre[order], c_pre[order]
+    span = v_pre[-1] - v_pre[0]
+    if span <= 0:
+        raise FitError("swing: the samples span no voltage")
+    if np.any(c_pre <= 0):
+        raise FitError("swing: a capacitance is not positive")
+    return float(np.trapezoid(c_pre, v_pre) / span)
+
+
+def pole(r_out, c_pre):
+    if r_out <= 0 or c_pre <= 0:
+        raise FitError("pole: resistance and capacitance must be positive")
+    return 1 / (2 * math.pi * r_out * c_pre)
+
+
+def bias(vdd, v_ibias, v_ibias_double, temperature):
+    """Drop across the bias diode at the nominal current and its weak-inversion slope."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    drop, drop_double = vdd - v_ibias, vdd - v_ibias_double
+    if drop <= 0 or drop_double <= drop:
+        raise FitError("bias: the diode drop does not grow with its current")
+    return drop, (drop_double - drop) / (thermal * math.log(2))
+
+
+def model_card(parameters, name="fw_model"):
+    """The .model line of the Verilog-A module with every parameter."""
+    missing = [key for key in CARD_ORDER if key not in parameters]
+    if missing:
+        raise FitError(f"model card: no value for {', '.join(missing)}")
+    words = []
+    for key in CARD_ORDER:
+        value = parameters[key]
+        if not math.isfinite(value):
+            raise FitError(f"model card: {key} is not finite")
+        words.append(f"{key}={int(value)}" if key.startswith("n_") and key != "n_bias" else f"{key}={value:.6g}")
+    return f".model {name} frost_warden\n+ " + "\n+ ".join(words) + "\n"
