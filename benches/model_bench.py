@@ -180,15 +180,24 @@ def core_threshold(folder, corner):
     return {"v_threshold": v_threshold, "v_edge": v_edge}
 
 
-def core_held(folder, corner, v_threshold, pre_low):
+def core_transconductance(folder, corner, v_threshold):
     vref = corner["SIGNOFF_VREF"]
     write_params(folder, params={"v_threshold": v_threshold},
-                 control={"tap_low": vref - SWEEP_SPAN, "tap_high": vref + SWEEP_SPAN, "v_threshold": v_threshold,
-                          "pre_low": pre_low, "swing_points": SWING_POINTS, "fine_span": FINE_SPAN})
-    log = run_deck(folder, "core_held.spice")
-    _, (v_input, current, vb) = wrdata(folder / "core_transconductance.txt", 3)
+                 control={"tap_low": vref - SWEEP_SPAN, "tap_high": vref + SWEEP_SPAN})
+    run_deck(folder, "core_transconductance.spice")
+    tap_source, (v_input, current, vb) = wrdata(folder / "core_transconductance.txt", 3)
     check_nodes("held-pre sweep", {}, vb=vb)
     figures = fit.transconductance(v_input, current)
+    figures["tap_balance"] = fit.transconductance(tap_source, current)["v_offset"]
+    return figures
+
+
+def core_held(folder, v_threshold, tap_balance, pre_low):
+    write_params(folder, params={"v_threshold": v_threshold, "tap_balance": tap_balance},
+                 control={"v_threshold": v_threshold, "pre_low": pre_low, "swing_points": SWING_POINTS,
+                          "fine_span": FINE_SPAN})
+    log = run_deck(folder, "core_held.spice")
+    figures = {}
 
     frequency, (real, imaginary) = wrdata(folder / "core_admittance.txt", 2)
     figures["r_out"], figures["c_threshold"] = fit.output_admittance(frequency, real + 1j * imaginary)
@@ -293,7 +302,8 @@ def fit_model(folder, corner):
     print("model bench: block runs", flush=True)
     parameters = core_free(folder, corner)
     parameters.update(core_threshold(folder, corner))
-    parameters.update(core_held(folder, corner, parameters["v_threshold"], parameters["pre_low"]))
+    parameters.update(core_transconductance(folder, corner, parameters["v_threshold"]))
+    parameters.update(core_held(folder, parameters["v_threshold"], parameters["tap_balance"], parameters["pre_low"]))
     parameters.update(divider_block(folder, corner, parameters["c_input"]))
 
     print("model bench: transistor trip", flush=True)

@@ -1,4 +1,4 @@
-* frost_warden model bench, preamplifier with pre held at the threshold
+* frost_warden model bench, pre admittance at the balance point
 .include header.spice
 .include cells.spice
 .include probe.spice
@@ -7,7 +7,7 @@
 .include input_string.spice
 
 vvdd vdd 0 {vdd}
-vtapin tap_source 0 dc {vref} ac 0
+vtapin tap_source 0 dc {tap_balance} ac 0
 xtap tap_source tap_string 0 input_string
 vtapmeter tap_string tap 0
 xref vref ref 0 input_string
@@ -15,16 +15,10 @@ xmh 0 uv 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58
 vpre pre 0 dc {v_threshold} ac 0
 xdut vdd 0 tap ref vref ibias uv pre fw_core_probe
 
-.nodeset v(tap)={vref} v(ref)={vref}
+.nodeset v(tap)={tap_balance} v(ref)={vref}
 
 .control
 set num_threads=1
-
-* preamplifier current into pre against the input
-dc vtapin $&tap_low $&tap_high 0.5m
-let input = v(tap) - v(ref)
-let current = i(vpre)
-wrdata core_transconductance.txt input current v(ibias)
 
 * admittance of pre at the threshold
 alter vpre acmag = 1

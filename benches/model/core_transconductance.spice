@@ -1,0 +1,29 @@
+* frost_warden model bench, preamplifier current with pre held at the threshold
+.include header.spice
+.include cells.spice
+.include probe.spice
+.include params.spice
+.include frame.spice
+.include input_string.spice
+
+vvdd vdd 0 {vdd}
+vtapin tap_source 0 dc {vref} ac 0
+xtap tap_source tap_string 0 input_string
+vtapmeter tap_string tap 0
+xref vref ref 0 input_string
+xmh 0 uv 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vpre pre 0 dc {v_threshold} ac 0
+xdut vdd 0 tap ref vref ibias uv pre fw_core_probe
+
+.nodeset v(tap)={vref} v(ref)={vref}
+
+.control
+set num_threads=1
+
+* preamplifier current into pre against the input
+dc vtapin $&tap_low $&tap_high 0.5m
+let input = v(tap) - v(ref)
+let current = i(vpre)
+wrdata core_transconductance.txt input current v(ibias)
+.endc
+.end
