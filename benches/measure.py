@@ -285,6 +285,21 @@ def measure_current(plots, states=6):
     return figures
 
 
+def measure_pnp(plots, states=5):
+    """VSTOR, VDD current and each input side's PNP collector current (nA) in each held state."""
+    require_valid(plots)
+    plot = plots[0]
+    time = plot["time"]
+    figures = {"held_vstor": [], "vdd_current": [], "tap_pnp_current": [], "ref_pnp_current": []}
+    for number in range(1, states + 1):
+        mask = window_mask(plot, number)
+        figures["held_vstor"].append(time_mean(time, plot["vstor"], mask))
+        figures["vdd_current"].append(-time_mean(time, plot["i(vvdd)"], mask) * 1e9)
+        figures["tap_pnp_current"].append(time_mean(time, plot["i(vsubtap)"], mask) * 1e9)
+        figures["ref_pnp_current"].append(time_mean(time, plot["i(vsubref)"], mask) * 1e9)
+    return figures
+
+
 def measure_function(plots):
     """1 when uv is right in every phase with one edge per crossing, and VSTOR at each ramp's edge."""
     problems = [problem for plot in plots for problem in node_problems(plot)] + bias_problems(plots[0])
@@ -427,6 +442,7 @@ MEASURES = {
     "delay": (measure_delay, ["delay.raw", "delay_nodes.raw"]),
     "offset": (measure_offset, ["offset.raw", "offset_nodes.raw"]),
     "current": (measure_current, ["current.raw", "current_nodes.raw"]),
+    "pnp": (measure_pnp, ["pnp.raw", "pnp_nodes.raw"]),
     "function": (measure_function, ["function.raw", "function_nodes.raw"]),
     "startup": (measure_startup, ["startup.raw", "startup_nodes.raw"]),
     "headroom": (measure_headroom, ["headroom.raw", "headroom_nodes.raw"]),

@@ -211,6 +211,66 @@ def test_current_known_answer(tmp_path, capsys):
     assert figures["divider_current"][0] == pytest.approx(40, abs=0.01)
 
 
+def pnp_vectors(uv_low_at_end=False):
+    """Five held states, VSTOR 1.8 V above the trip and the rest below, with distinct currents."""
+    time = np.linspace(0, 11.5e-3, 2301)
+    starts = [2.5e-3, 5e-3, 7e-3, 9e-3, 11e-3]
+    window = np.zeros_like(time)
+    for number, start in enumerate(starts, start=1):
+        window[(time >= start - 1e-3) & (time <= start - 0.5e-3)] = number
+    vstor = np.interp(time, [0, 3e-3, 3.65e-3, 5.5e-3, 5.85e-3, 7.5e-3, 7.9e-3, 9.5e-3, 9.9e-3],
+                      [1.8, 1.8, 1.15, 1.15, 0.8, 0.8, 0.4, 0.4, 0])
+    supply = np.zeros_like(time)
+    tap_collector = np.zeros_like(time)
+    ref_collector = np.zeros_like(time)
+    for number, (vdd_nA, tap_nA, ref_nA) in enumerate([(31, -0.001, -0.002), (62, 0.5, 0.01), (69, 2, 0.02),
+                                                       (76, 4, 0.03), (78, 8, 0.04)], start=1):
+        supply[window == number] = -vdd_nA * 1e-9
+        tap_collector[window == number] = tap_nA * 1e-9
+        ref_collector[window == number] = ref_nA * 1e-9
+    expect = np.where(time < 1.5e-3, 0.25, np.where(time < 3e-3, 0, np.where(time < 4.5e-3, 0.5, 1)))
+    edges = [(3.6e-3, 1)] + ([(11e-3, 0)] if uv_low_at_end else [])
+    return step_record(time, vstor, edges, expect, window,
+                       extra={"i(vvdd)": supply, "i(vsubtap)": tap_collector, "i(vsubref)": ref_collector})
+
+
+def test_pnp_known_answer(tmp_path, capsys):
+    print("five held states with known VDD and collector currents, tap side larger than ref side")
+    vectors = pnp_vectors()
+    code, figures, _ = run_bench(tmp_path, "pnp", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0
+    assert figures["held_vstor"] == pytest.approx([1.8, 1.15, 0.8, 0.4, 0.0], abs=1e-6)
+    assert figures["vdd_current"] == pytest.approx([31, 62, 69, 76, 78], abs=0.01)
+    assert figures["tap_pnp_current"] == pytest.approx([-0.001, 0.5, 2, 4, 8], abs=1e-6)
+    assert figures["ref_pnp_current"] == pytest.approx([-0.002, 0.01, 0.02, 0.03, 0.04], abs=1e-6)
+
+
+def test_pnp_wrong_level_gives_no_figure(tmp_path, capsys):
+    print("uv falls back low at VSTOR 0 V, a collapsed rail read as good")
+    vectors = pnp_vectors(uv_low_at_end=True)
+    code, figures, output = run_bench(tmp_path, "pnp", [vectors, nodes_of(vectors)], capsys)
+    assert code == 3 and not figures
+    assert "uv not high" in output
+
+
+def test_pnp_missing_window_fails(tmp_path, capsys):
+    print("record without its fifth window")
+    vectors = pnp_vectors()
+    vectors["mark_window"] = np.where(vectors["mark_window"] == 5, 0, vectors["mark_window"])
+    code, figures, output = run_bench(tmp_path, "pnp", [vectors, nodes_of(vectors)], capsys)
+    assert code == 3 and not figures
+    assert "no window 5" in output
+
+
+def test_pnp_missing_probe_fails(tmp_path, capsys):
+    print("record without the ref-side collector probe")
+    vectors = pnp_vectors()
+    del vectors["i(vsubref)"]
+    code, figures, output = run_bench(tmp_path, "pnp", [vectors, nodes_of(vectors)], capsys)
+    assert code == 3 and not figures
+    assert "no vector i(vsubref)" in output
+
+
 def function_vectors(extra_edge=False):
     time = np.linspace(0, 8.2e-3, 8201)
     marks = [(0, 0.25), (0.5e-3, 0), (1e-3, 0.25), (1.8e-3, 1), (2.3e-3, 0.5), (3.1e-3, 0), (3.6e-3, 0.5),
