@@ -8,18 +8,19 @@ CORNER ?= tt_27C_0v60
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 BLOCKS := benches/blocks/blocks.toml
+SIGNOFF_RUN ?= build/signoff/frost_warden
 TABLE_CORNERS := tt_27C_0v60,ss_0C_0v54,ff_70C_0v66
 CROSSINGS := ss_0C_0v54,ff_70C_0v54,ss_0C_0v54_res_low,ff_70C_0v66_res_high
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings datasheet-plots clean
 
 all: check
 
 # install the Python packages of the measurement code
 $(STAMP):
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir numpy scipy pytest
+	$(VENV)/bin/pip install --quiet --no-cache-dir numpy scipy pytest matplotlib
 	touch $@
 
 setup: $(STAMP)
@@ -53,7 +54,7 @@ layout-plot: layout
 # block decks of the design notes at the three corners, schematic, outside CI
 blocks: $(STAMP)
 	mkdir -p build/blocks
-	for bench in bias low_tap gain divider; do \
+	for bench in bias low_tap gain divider pnp vref_load; do \
 		signoff sim $(BLOCKS) $$bench --corner $(TABLE_CORNERS) --schematic --samples 0 | tee build/blocks/$$bench.log || exit 1; \
 	done
 
@@ -63,6 +64,10 @@ crossings: $(STAMP)
 	for bench in bias alpha gain divider startup function headroom trip delay; do \
 		signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) --schematic --samples 0 | tee build/crossings/$$bench.log || exit 1; \
 	done
+
+# datasheet table and plots from the last sign-off run, as SIGNOFF_RUN=folder
+datasheet-plots: $(STAMP)
+	$(VENV)/bin/python doc/plot_datasheet.py $(SIGNOFF_RUN)
 
 # whole sign-off run
 signoff: $(STAMP)

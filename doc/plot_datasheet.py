@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Datasheet figures"""
+
+import argparse
+import hashlib
+import json
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DEFAULT_RUN = "build/signoff/frost_warden"
+LIMITS = ROOT / "signoff" / "frost_warden.limits.toml"
+
+CORNERS = ("tt_27C_0v60", "ss_0C_0v54", "ff_70C_0v66")
+CORNER_LABELS = {"tt_27C_0v60": "tt 27 C 0.60 V", "ss_0C_0v54": "ss 0 C 0.54 V", "ff_70C_0v66": "ff 70 C 0.66 V"}
+TYPICAL = CORNERS[0]
+OFFSET_SAMPLES = 30
+CURRENT_STATES = 6
+NETLIST = "extracted core, divider on the schematic"
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+# 600 x 400 pixels
+FIGURE_SIZE = (6.0, 4.0)
+DPI = 100
+
+
+class FigureError(Exception):
+    """A run folder that can't give a figure."""
+
+
+def read_figures(path):
+    """Every 'name = value' line of a bench's measurement output, as lists by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no bench output {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.startswith("no figure"):
+            raise FigureError(f"{path}:{number}: the bench gave no figure: {line}")
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise FigureError(f"{path}:{number}: garbled figure line {line!r}") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{path}:{number}: {name} is not finite")
+        figures.setdefault(name, []).append(value)
+    return figures
+
+
+def bench_output(run, bench, where):
+    return Path(run) / "spec" / bench / where / "post.log"
+
+
+def figure_list(figures, name, count, path):
+    values = figures.get(name)
+    if values is None:
+        raise FigureError(f"{path}: no figure {name}")
+    if len(values) != count:
+        raise FigureError(f"{path}: {len(values)} values of {name}, not {count}")
+    return values
+
+
+def load_trip(run, corner):
+    path = bench_output(run, "trip", corner)
+    figures = read_figures(path)
+    falling, rising, hysteresis = (figure_list(figures, name, 1, path)[0]
+                                   for name in ("falling_trip", "rising_trip", "hysteresis"))
+    if abs((rising - falling) * 1e3 - hysteresis) > 0.05:
+        raise FigureError(f"{path}: hysteresis {hysteresis} mV does not match the two trips")
+    return {"falling_trip": falling, "rising_trip": rising, "hysteresis": hysteresis}
+
+
+def load_current(run, corner):
+    """Held VSTOR and VDD current of each state, in the bench's order."""
+    path = bench_output(run, "current", corner)
+    figures = read_figures(path)
+    vstor = figure_list(figures, "held_vstor", CURRENT_STATES, path)
+    current = figure_list(figures, "vdd_current", CURRENT_STATES, path)
+    divider = figure_list(figures, "divider_current", 1, path)[0]
+    return {"held_vstor": vstor, "vdd_current": current, "divider_current": divider}
+
+
+def load_offsets(run, corner=TYPICAL, samples=OFFSET_SAMPLES):
+    offsets = []
+    for sample in range(1, samples + 1):
+        path = bench_output(run, "offset", f"{corner}_sample_{sample}")
+        offsets.append(figure_list(read_figures(path), "input_offset", 1, path)[0])
+    return offsets
+
+
+def read_report(run):
+    """Name, verdict and a digest of the inputs of the sign-off run."""
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise FigureError(f"no sign-off report {path}")
+    try:
+        report = json.loads(path.read_text())
+        inputs = report["inputs"]
+        listing = "".join(f"{name} {inputs[name]}\n" for name in sorted(inputs))
+        return {"name": report["name"], "verdict": report["verdict"],
+                "digest": hashlib.sha256(listing.encode()).hexdigest()[:16]}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise FigureError(f"{path}: unreadable report ({error})") from None
+
+
+def load_run(run):
+    """Every figure that the datasheet plots, or FigureError."""
+    data = {"report": read_report(run), "trip": {}, "current": {}}
+    for corner in CORNERS:
+        data["trip"][corner] = load_trip(run, corner)
+        data["current"][corner] = load_current(run, corner)
+    data["offsets"] = load_offsets(run)
+    data["offset_sigma"] = statistics.stdev(data["offsets"])
+    return data
+
+
+def read_limits(path=LIMITS):
+    """Bounds of the rows that the plots draw."""
+    with open(path, "rb") as stream:
+        rows = {row["name"]: row for row in tomllib.load(stream)["spec"]}
+    return {"falling_trip": (rows["falling_trip"]["min"], rows["falling_trip"]["max"]),
+            "offset_sigma": rows["offset_sigma"]["max"],
+            "vdd_current": rows["vdd_current"]["max"]}
+
+
+def csv_lines(data, run):
+    report = data["report"]
+    lines = [f"# Generated by doc/plot_datasheet.py (make datasheet-plots), do not edit",
+             f"# from the signoff run of {report['name']}.toml in {run}, verdict {report['verdict']}, "
+             f"inputs digest {report['digest']}",
+             f"# netlist: {NETLIST}",
+             "figure,corner,point,value,unit"]
+    for corner in CORNERS:
+        trip = data["trip"][corner]
+        lines.append(f"falling_trip,{corner},,{trip['falling_trip']:.6g},V")
+        lines.append(f"rising_trip,{corner},,{trip['rising_trip']:.6g},V")
+        lines.append(f"hysteresis,{corner},,{trip['hysteresis']:.6g},mV")
+    for corner in CORNERS:
+        current = data["current"][corner]
+        for point, (vstor, supply) in enumerate(zip(current["held_vstor"], current["vdd_current"]), 1):
+            lines.append(f"held_vstor,{corner},{point},{vstor:.6g},V")
+            lines.append(f"vdd_current,{corner},{point},{supply:.6g},nA")
+        lines.append(f"divider_current,{corner},1,{current['divider_current']:.6g},nA")
+    for sample, offset in enumerate(data["offsets"], 1):
+        lines.append(f"input_offset,{TYPICAL},sample {sample},{offset:.6g},mV")
+    lines.append(f"offset_sigma,{TYPICAL},,{data['offset_sigma']:.6g},mV")
+    return lines
+
+
+def source_text(data):
+    return f"signoff run of {data['report']['name']}.toml, {NETLIST}"
+
+
+def plot_trips(data, limits, path, pyplot):
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    places = range(len(CORNERS))
+    falling = [data["trip"][corner]["falling_trip"] for corner in CORNERS]
+    rising = [data["trip"][corner]["rising_trip"] for corner in CORNERS]
+    for place, low, high in zip(places, falling, rising):
+        axes.plot([place, place], [low, high], color="0.7", linewidth=1)
+        axes.annotate(f"{(high - low) * 1e3:.1f} mV", (place, (low + high) / 2), xytext=(8, 0),
+                      textcoords="offset points", va="center", fontsize=8)
+    axes.plot(places, falling, "v", color="tab:blue", label="falling trip")
+    axes.plot(places, rising, "^", color="tab:red", label="rising trip")
+    for bound in limits["falling_trip"]:
+        axes.axhline(bound, color="tab:blue", linestyle="--", linewidth=0.8)
+    axes.text(-0.45, limits["falling_trip"][0], "falling-trip limits", fontsize=8, color="tab:blue", va="bottom")
+    axes.set_xticks(list(places), [CORNER_LABELS[corner] for corner in CORNERS])
+    axes.set_xlim(-0.5, len(CORNERS) - 0.5)
+    axes.set_ylabel("VSTOR (V)")
+    axes.set_title(f"Trip points at the corners\n{source_text(data)}", fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": f"Generated by doc/plot_datasheet.py, {source_text(data)}"})
+    pyplot.close(figure)
+
+
+def plot_currents(data, limits, path, pyplot):
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    for corner, marker in zip(CORNERS, "os^"):
+        current = data["current"][corner]
+        axes.plot(current["held_vstor"], current["vdd_current"], marker=marker, label=CORNER_LABELS[corner])
+    axes.axhline(limits["vdd_current"], color="0.4", linestyle="--", linewidth=0.8)
+    axes.text(0.02, limits["vdd_current"], "limit at tt", fontsize=8, va="bottom")
+    axes.set_ylim(0, limits["vdd_current"] * 1.1)
+    axes.set_xlabel("VSTOR held (V)")
+    axes.set_ylabel("VDD current (nA)")
+    axes.set_title(f"VDD current against VSTOR\n{source_text(data)}", fontsize=9)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": f"Generated by doc/plot_datasheet.py, {source_text(data)}"})
+    pyplot.close(figure)
+
+
+def plot_offsets(data, limits, path, pyplot):
+    offsets, sigma = data["offsets"], data["offset_sigma"]
+    mean = statistics.fmean(offsets)
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    low, high = math.floor(min(offsets)), math.ceil(max(offsets))
+    counts, _, _ = axes.hist(offsets, bins=range(low, high + 1), color="tab:blue", edgecolor="white")
+    axes.set_ylim(0, max(counts) + 2)
+    for edge in (mean - sigma, mean + sigma):
+        axes.axvline(edge, color="tab:red", linestyle="--", linewidth=0.8)
+    axes.text(0.02, 0.95, f"{len(offsets)} samples, sigma {sigma:.2f} mV (limit {limits['offset_sigma']:g} mV)\n"
+              f"mean {mean:.2f} mV, dashed lines at the mean plus and minus sigma", transform=axes.transAxes, fontsize=8, va="top")
+    axes.set_xlabel("Input offset (mV)")
+    axes.set_ylabel("Samples")
+    axes.set_title(f"Input offset at {CORNER_LABELS[TYPICAL]}\n{source_text(data)}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": f"Generated by doc/plot_datasheet.py, {source_text(data)}"})
+    pyplot.close(figure)
+
+
+def write_outputs(data, run, limits, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    (folder / "data").mkdir(parents=True, exist_ok=True)
+    table = folder / "data" / "signoff_figures.csv"
+    table.write_text("\n".join(csv_lines(data, run)) + "\n")
+    print(f"wrote {table}")
+    for name, plot in (("trip_corners.png", plot_trips), ("supply_current.png", plot_currents),
+                       ("offset_samples.png", plot_offsets)):
+        plot(data, limits, folder / name, pyplot)
+        print(f"wrote {folder / name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's figures and plots from a sign-off run.")
+    parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help="sign-off output folder")
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder of the plots, with the table in data/")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file of the specification")
+    arguments = parser.parse_args(argv)
+    print(f"reading {arguments.run}")
+    try:
+        data = load_run(arguments.run)
+        limits = read_limits(arguments.limits)
+    except (FigureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"read {len(CORNERS)} corners and {len(data['offsets'])} offset samples, "
+          f"offset sigma {data['offset_sigma']:.4g} mV")
+    write_outputs(data, arguments.run, limits, arguments.doc)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

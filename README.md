@@ -92,7 +92,7 @@ make layout
 make demo
 ```
 
-The Python environment in `build/venv` (numpy, scipy, pytest) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, and `make layout-plot` redraws the layout picture.
+The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout picture, and `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run).
 
 ## Benches
 
@@ -122,8 +122,8 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 | layout/ | the Magic script that draws fw_core, and the script of its picture |
 | signoff/ | the locked limits, the two configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the layout picture |
+| doc/ | the datasheet with its plots and their script, the design review table, the design notes and the layout picture |
 
 ## Status
 
-The whole monitor works on transistors at every corner and under mismatch, with its comparator core drawn and extracted, and every locked row except the model's is measured and met. The Verilog-A model and the datasheet are not written yet. `signoff/pending` lists every open item.
+The whole monitor works on transistors at every corner and under mismatch, with its comparator core drawn and extracted, and every locked row except the model's is measured and met. The Verilog-A model is not written yet, and the datasheet `doc/datasheet.md` is a draft. `signoff/pending` lists every open item.
