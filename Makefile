@@ -13,7 +13,11 @@ TABLE_CORNERS := tt_27C_0v60,ss_0C_0v54,ff_70C_0v66
 CROSSINGS := ss_0C_0v54,ff_70C_0v54,ss_0C_0v54_res_low,ff_70C_0v66_res_high
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings datasheet-plots clean
+# a failing sim ahead of tee fails the recipe
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings datasheet-plots delay-sweep clean
 
 all: check
 
@@ -68,6 +72,13 @@ crossings: $(STAMP)
 # datasheet table and plots from the last sign-off run, as SIGNOFF_RUN=folder
 datasheet-plots: $(STAMP)
 	$(VENV)/bin/python doc/plot_datasheet.py $(SIGNOFF_RUN)
+
+# model over ramp rates with transistor anchors, extracted core, outside CI; the table keeps every failure
+delay-sweep: $(STAMP) layout
+	mkdir -p build/signoff; status=0; \
+	signoff sim benches/model/delay_sweep.toml delay_sweep --corner $(TABLE_CORNERS) --out build/signoff/delay_sweep -j 3 | tee build/signoff/delay_sweep.log || status=$$?; \
+	$(VENV)/bin/python doc/plot_delay_sweep.py build/signoff/delay_sweep || status=$$?; \
+	exit $$status
 
 # whole sign-off run
 signoff: $(STAMP)

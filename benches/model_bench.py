@@ -22,15 +22,24 @@ import measure  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 MODEL_SOURCE = ROOT / "model" / "frost_warden.va"
 SHARED_FILES = (ROOT / "benches" / "frame.spice", ROOT / "benches" / "input_string.spice",
-                DECKS / "trip_ramp.spice")
+                DECKS / "trip_ramp.spice", DECKS / "sweep_ramp.spice", DECKS / "anchor_ramps.spice")
 CORE_HEADER = ".subckt fw_core vdd vss tap ref vref ibias uv"
 NGSPICE_MINUTES = 10
 
-# input offset of the held-pre sweep, swing of the pre capacitance samples
+# input span of the held-pre sweep, tap above vref with VSTOR at 1.8 V, tap ramp of 1 V/ms on VSTOR
 SWEEP_SPAN = 0.08
-SWING_POINTS = 12
-FINE_SPAN = 0.01
 TAP_HIGH = 0.2
+TAP_SLOPE = 1e3 / 3
+
+# ramp rates of the delay sweep in V/s, and those that the transistors anchor
+SWEEP_RATES = (1, 3, 10, 30, 100, 300, 1e3, 3e3, 1e4)
+ANCHOR_RATES = (100, 1e3, 1e4)
+SWEEP_FALL = 1.5e-3
+SWEEP_START, SWEEP_STOP = 1.8, 1.0
+
+# static trip of the model, from a ramp slow enough that its lag moves VSTOR by microvolts
+STATIC_RATE = 0.1
+STATIC_SPAN = 0.02
 
 
 class BenchError(Exception):
@@ -167,7 +176,7 @@ def core_free(folder, corner):
     check_level("tap at 0 V", low[3], vdd, high=True)
     v_bias, n_bias = fit.bias(vdd, high[1], double[0], corner["SIGNOFF_TEMP"])
     return {"i_supply_high": high[0] - ibias, "i_supply_low": low[0] - ibias, "i_bias": ibias,
-            "v_bias": v_bias, "n_bias": n_bias, "pre_low": high[2]}
+            "v_bias": v_bias, "n_bias": n_bias}
 
 
 def core_threshold(folder, corner):
@@ -192,28 +201,44 @@ def core_transconductance(folder, corner, v_threshold):
     return figures
 
 
-def core_held(folder, v_threshold, tap_balance, pre_low):
-    write_params(folder, params={"v_threshold": v_threshold, "tap_balance": tap_balance},
-                 control={"v_threshold": v_threshold, "pre_low": pre_low, "swing_points": SWING_POINTS,
-                          "fine_span": FINE_SPAN})
-    log = run_deck(folder, "core_held.spice")
+def core_held(folder, v_threshold, tap_balance):
+    write_params(folder, params={"v_threshold": v_threshold, "tap_balance": tap_balance})
+    run_deck(folder, "core_held.spice")
     figures = {}
-
     frequency, (real, imaginary) = wrdata(folder / "core_admittance.txt", 2)
-    figures["r_out"], figures["c_threshold"] = fit.output_admittance(frequency, real + 1j * imaginary)
+    figures["r_out"] = fit.output_admittance(frequency, real + 1j * imaginary)
 
     frequency, (real, imaginary) = wrdata(folder / "core_tap.txt", 2)
     c_input = imaginary[0] / (2 * math.pi * frequency[0])
     if c_input <= 0:
         raise BenchError("tap input: the core's tap port is not capacitive")
     figures["c_input"] = c_input
-
-    samples = echoed(log, "pre_capacitance", 2, rows=True)
-    if len(samples) != 2 * SWING_POINTS:
-        raise BenchError(f"pre_capacitance: {len(samples)} samples, not {2 * SWING_POINTS}")
-    figures["c_pre"] = fit.swing_capacitance(samples[:, 0], samples[:, 1])
-    figures["f_pole"] = fit.pole(figures["r_out"], figures["c_pre"])
     return figures
+
+
+def core_ramp(folder, parameters):
+    """Delay of the core from tap crossing the offset to uv at half VDD, and the pole that gives it."""
+    write_params(folder, params={"slope": TAP_SLOPE}, control={"t_end": 2e-3 + 0.3 / TAP_SLOPE})
+    run_deck(folder, "core_ramp.spice")
+    try:
+        plots = measure.read_raw(folder / "core_ramp.raw")
+        measure.require_valid(plots)
+        plot = plots[0]
+        mask = measure.window_mask(plot, 2)
+        time = plot["time"][mask]
+        v_input = plot["tap"][mask] - plot["ref"][mask] - parameters["v_offset"]
+        crossed = measure.crossings(time, v_input, 0.0, "fall")
+        if len(crossed) != 1:
+            raise BenchError(f"core ramp: the input crosses the offset {len(crossed)} times, not once")
+        answered = measure.uv_edge(plot, mask, "rise")
+    except measure.MeasureError as error:
+        raise BenchError(f"core ramp: {error}") from None
+    near = np.abs(time - crossed[0]) <= 20e-6
+    if np.count_nonzero(near) < 3:
+        raise BenchError("core ramp: fewer than three points around the crossing")
+    slope = -float(np.polyfit(time[near], v_input[near], 1)[0])
+    delay = answered - float(crossed[0])
+    return {"block_delay": delay, "f_pole": fit.ramp_pole(delay, slope, float(v_input[0]))}
 
 
 def divider_block(folder, corner, c_input):
@@ -303,7 +328,8 @@ def fit_model(folder, corner):
     parameters = core_free(folder, corner)
     parameters.update(core_threshold(folder, corner))
     parameters.update(core_transconductance(folder, corner, parameters["v_threshold"]))
-    parameters.update(core_held(folder, parameters["v_threshold"], parameters["tap_balance"], parameters["pre_low"]))
+    parameters.update(core_held(folder, parameters["v_threshold"], parameters["tap_balance"]))
+    parameters.update(core_ramp(folder, parameters))
     parameters.update(divider_block(folder, corner, parameters["c_input"]))
 
     print("model bench: transistor trip", flush=True)
@@ -328,7 +354,7 @@ def model_figures(parameters, transistors, model, corner):
         "gm_ns": parameters["gm"] * 1e9,
         "i_max_na": parameters["i_max"] * 1e9,
         "r_out_mohm": parameters["r_out"] * 1e-6,
-        "c_pre_ff": parameters["c_pre"] * 1e15,
+        "core_delay_us": parameters["block_delay"] * 1e6,
         "pole_khz": parameters["f_pole"] * 1e-3,
         "threshold_v": parameters["v_threshold"],
         "ratio_good": parameters["ratio_good"],
@@ -351,18 +377,110 @@ def run_model(arguments):
     return model_figures(parameters, transistors, model, corner)
 
 
+def delay_after(plot, window, static_trip):
+    """Time from VSTOR falling through the static trip to uv rising through half VDD, in us."""
+    mask = measure.window_mask(plot, window)
+    passed = measure.crossings(plot["time"][mask], plot["vstor"][mask], static_trip, "fall")
+    if len(passed) != 1:
+        raise BenchError(f"VSTOR falls through the static trip {len(passed)} times in window {window}, not once")
+    answered = measure.uv_edge(plot, mask, "rise")
+    return (answered - float(passed[0])) * 1e6
+
+
+def model_static_trip(folder, model_trip):
+    """Falling trip of the model on a ramp of STATIC_RATE through its 10 V/s trip."""
+    return model_ramp(folder, STATIC_RATE, model_trip + STATIC_SPAN, model_trip - STATIC_SPAN,
+                      lambda plot: measure.trip_at(plot, 2, "rise"))
+
+
+def ramp_step(rate):
+    """Largest time step of a ramp run, 20 uV of VSTOR, between 20 ns and 5 us."""
+    return min(5e-6, max(20e-9, 20e-6 / rate))
+
+
+def model_ramp(folder, rate, v_start, v_stop, reading):
+    t_end = SWEEP_FALL + (v_start - v_stop) / rate + 1e-3
+    write_params(folder, params={"rate": rate, "t_fall": SWEEP_FALL, "t_end": t_end, "v_start": v_start, "v_stop": v_stop},
+                 control={"t_step": ramp_step(rate), "t_end": t_end})
+    run_deck(folder, "model_ramp.spice")
+    try:
+        plots = measure.read_raw(folder / "model_ramp.raw")
+        measure.require_valid(plots)
+        return reading(plots[0])
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def model_ramp_delay(folder, rate, static_trip):
+    return model_ramp(folder, rate, SWEEP_START, SWEEP_STOP, lambda plot: delay_after(plot, 2, static_trip))
+
+
+def anchor_record(folder, deck, raw):
+    run_deck(folder, deck)
+    try:
+        plots = measure.read_raw(folder / raw)
+        measure.require_valid(plots)
+    except measure.MeasureError as error:
+        raise BenchError(f"{deck}: {error}") from None
+    return plots[0]
+
+
+def run_sweep(arguments):
+    corner = environment()
+    folder = prepare(corner)
+    parameters, transistors = fit_model(folder, corner)
+    model = trip_record(folder, "model_trip.spice", "model_trip.raw")
+    figures = model_figures(parameters, transistors, model, corner)
+
+    print("delay sweep: model static trip", flush=True)
+    static_trip = model_static_trip(folder, model["trip"])
+    figures["model_static_trip"] = static_trip
+
+    # model over the rates, keeping every failure
+    failures, rates, delays = [], [], []
+    for rate in SWEEP_RATES:
+        print(f"delay sweep: model at {rate:g} V/s", flush=True)
+        try:
+            delays.append(model_ramp_delay(folder, rate, static_trip))
+            rates.append(rate)
+        except BenchError as error:
+            failures.append(f"model at {rate:g} V/s: {error}")
+    figures["rate_v_per_s"] = rates
+    figures["model_delay_us"] = delays
+
+    # transistors from their 1 V/s trip at 100 V/s, then at 1 V/ms and 10 V/ms
+    print("delay sweep: transistor anchors", flush=True)
+    try:
+        static = anchor_record(folder, "monitor_static.spice", "monitor_static.raw")
+        transistor_static = measure.trip_at(static, 2, "rise")
+        slow = delay_after(static, 3, transistor_static)
+        fast = anchor_record(folder, "monitor_anchors.spice", "monitor_anchors.raw")
+        figures["transistor_static_trip"] = transistor_static
+        figures["anchor_rate_v_per_s"] = list(ANCHOR_RATES)
+        figures["transistor_anchor_delay_us"] = [slow] + [delay_after(fast, window, transistor_static) for window in (2, 3)]
+    except (BenchError, measure.MeasureError) as error:
+        failures.append(f"transistor anchors: {error}")
+    return figures, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the behavioural model at the run's corner and compare its trip.")
-    parser.add_argument("mode", choices=("model",))
+    parser.add_argument("mode", choices=("model", "sweep"))
     arguments = parser.parse_args(argv)
+    failures = []
     try:
-        figures = run_model(arguments)
+        if arguments.mode == "model":
+            figures = run_model(arguments)
+        else:
+            figures, failures = run_sweep(arguments)
         lines = measure.format_figures(figures)
     except (BenchError, fit.FitError, measure.MeasureError) as error:
         print(f"no figure: {error}")
         return 3
     print("\n".join(lines))
-    return 0
+    for failure in failures:
+        print(f"sweep failure: {failure}")
+    return 3 if failures else 0
 
 
 if __name__ == "__main__":

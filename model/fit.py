@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 DIVIDER_UNITS = (36, 17, 1)
@@ -144,30 +144,28 @@ def transconductance(v_input, i_pre, window=3e-3):
 
 
 def output_admittance(frequency, admittance):
-    """Output resistance and capacitance of pre from its lowest-frequency admittance."""
+    """Output resistance of pre from its lowest-frequency admittance, which must be capacitive."""
     frequency, real, imaginary = record("admittance", frequency, admittance.real, admittance.imag)
     if real[0] <= 0 or imaginary[0] <= 0:
         raise FitError("admittance: pre is not a resistance with a capacitance at the lowest frequency")
-    return 1 / real[0], imaginary[0] / (2 * math.pi * frequency[0])
+    return 1 / real[0]
 
 
-def swing_capacitance(v_pre, c_pre):
-    """Mean capacitance of pre over the swing that the samples span (charge over swing)."""
-    v_pre, c_pre = record("swing", v_pre, c_pre, least=3)
-    order = np.argsort(v_pre)
-    v_pre, c_pre = v_pre[order], c_pre[order]
-    span = v_pre[-1] - v_pre[0]
-    if span <= 0:
-        raise FitError("swing: the samples span no voltage")
-    if np.any(c_pre <= 0):
-        raise FitError("swing: a capacitance is not positive")
-    return float(np.trapezoid(c_pre, v_pre) / span)
+def ramp_pole(delay, slope, start):
+    """Pole that delays a falling input ramp by the measured time.
 
+    The drive rises at slope (V/s) from -start through zero. Through one pole of time constant tau its
+    lagged copy crosses zero at the delay d that solves d - tau + tau exp(-(d + start / slope) / tau) = 0.
+    """
+    if delay <= 0 or slope <= 0 or start <= 0:
+        raise FitError("ramp pole: delay, slope and start overdrive must be positive")
+    lead = start / slope
 
-def pole(r_out, c_pre):
-    if r_out <= 0 or c_pre <= 0:
-        raise FitError("pole: resistance and capacitance must be positive")
-    return 1 / (2 * math.pi * r_out * c_pre)
+    def misfit(tau):
+        return delay - tau + tau * math.exp(-(delay + lead) / tau)
+
+    tau = brentq(misfit, delay * 1e-3, delay * 1e3)
+    return 1 / (2 * math.pi * tau)
 
 
 def bias(vdd, v_ibias, v_ibias_double, temperature):

@@ -6,7 +6,7 @@
 module frost_warden(vstor, vdd, vss, vref, ibias, uv);
     inout vstor, vdd, vss, vref, ibias, uv;
     electrical vstor, vdd, vss, vref, ibias, uv;
-    electrical tap, hyst, pre, hold;
+    electrical tap, hyst, lag, pre, hold;
 
     // divider, unit counts and one unit in ohm
     parameter integer n_top = 36 from [1:inf);
@@ -19,13 +19,13 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
     // tap node capacitance in F, core inputs and divider together
     parameter real c_tap = 1e-12 from [0:inf);
 
-    // preamplifier, Gm in S, current limit in A, offset (tap minus ref at the trip) in V
-    parameter real gm = 0.27e-6 from (0:inf);
-    parameter real i_max = 11.5e-9 from (0:inf);
+    // preamplifier offset (tap minus ref at the trip) in V, its pole in Hz
     parameter real v_offset = 0.0;
-    // output resistance in ohm and its pole in Hz
+    parameter real f_pole = 6e3 from (0:inf);
+    // Gm in S, current limit in A, output resistance in ohm
+    parameter real gm = 0.27e-6 from (0:inf);
+    parameter real i_max = 15e-9 from (0:inf);
     parameter real r_out = 474e6 from (0:inf);
-    parameter real f_pole = 5e3 from (0:inf);
     // preamplifier output at the gain-stage threshold, in V above vss
     parameter real v_threshold = 0.285 from (0:inf);
 
@@ -50,8 +50,9 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
     localparam real v_soft = 10e-3;
     localparam real c_hold = 1e-12;
     localparam real g_leak = 1e-12;
+    localparam real r_lag = 1e6;
 
-    real v_tap, drive, bias_ratio, i_bias_pin, i_pre, c_pre, v_pre;
+    real drive, bias_ratio, i_bias_pin, i_pre, v_pre;
     real switch_on, comparator_high, hold_on, clamp_high, clamp_low, hold_over;
 
     analog begin
@@ -67,18 +68,17 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
         I(vdd, ibias) <+ i_bias_pin;
         bias_ratio = i_bias_pin / i_bias;
 
-        // tanh-limited transconductance into pre, positive below the trip
-        v_tap = V(tap, vss);
-        drive = V(vref, vss) + v_offset - v_tap;
-        i_pre = bias_ratio * i_max * tanh(gm * drive / i_max);
+        // input drive with its offset through one pole, positive below the trip
+        drive = V(vref, vss) + v_offset - V(tap, vss);
+        I(lag, vss) <+ (V(lag, vss) - drive) / r_lag;
+        I(lag, vss) <+ ddt(V(lag, vss)) / (`M_TWO_PI * f_pole * r_lag);
 
-        // pre node, one pole at f_pole, bounded by the rails
-        c_pre = 1 / (`M_TWO_PI * r_out * f_pole);
+        // tanh-limited transconductance into pre, its output resistance, bounded by the rails
+        i_pre = bias_ratio * i_max * tanh(gm * V(lag, vss) / i_max);
         v_pre = V(pre, vss);
         clamp_high = v_soft * ln(1 + limexp(V(pre, vdd) / v_soft));
         clamp_low = v_soft * ln(1 + limexp(V(vss, pre) / v_soft));
         I(pre, vss) <+ -i_pre + (v_pre - v_threshold) / r_out + g_clamp * (clamp_high - clamp_low);
-        I(pre, vss) <+ c_pre * ddt(v_pre);
 
         // power-up hold timer, charged to half VDD in t_hold and emptied into vdd on a dropout
         hold_over = V(hold, vdd) * 0.5 * (1 + tanh(V(hold, vdd) / v_soft));
@@ -91,6 +91,6 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
         I(uv, vss) <+ (V(uv, vss) - V(vdd, vss) * (1 - (1 - comparator_high) * (1 - hold_on))) / r_drive;
 
         // VDD current between its two levels, following the preamplifier drive
-        I(vdd, vss) <+ bias_ratio * (i_supply_high + (i_supply_low - i_supply_high) * 0.5 * (1 + tanh(gm * drive / i_max)));
+        I(vdd, vss) <+ bias_ratio * (i_supply_high + (i_supply_low - i_supply_high) * 0.5 * (1 + tanh(gm * V(lag, vss) / i_max)));
     end
 endmodule

@@ -1,6 +1,7 @@
 """Model fit and model bench tests"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -60,15 +61,12 @@ def test_transconductance_refuses_missing_and_garbled_records():
         fit.transconductance(v_input, current[:-3])
 
 
-# output resistance, capacitance and pole
-def test_output_admittance_and_pole():
+# output resistance and pole
+def test_output_admittance():
     frequency = np.logspace(0, 6, 61)
     admittance = 1 / R_OUT + 2j * math.pi * frequency * C_PRE
-    r_out, c_pre = fit.output_admittance(frequency, admittance)
-    assert r_out == pytest.approx(R_OUT, rel=1e-3)
-    assert c_pre == pytest.approx(C_PRE, rel=1e-3)
-    assert fit.pole(r_out, c_pre) == pytest.approx(1 / (2 * math.pi * R_OUT * C_PRE), rel=1e-3)
-    assert fit.pole(r_out, 2 * c_pre) == pytest.approx(fit.pole(r_out, c_pre) / 2, rel=1e-6)
+    assert fit.output_admittance(frequency, admittance) == pytest.approx(R_OUT, rel=1e-3)
+    assert fit.output_admittance(frequency, 2 * admittance) == pytest.approx(R_OUT / 2, rel=1e-3)
 
 
 def test_output_admittance_refuses_an_inductive_or_negative_node():
@@ -79,15 +77,36 @@ def test_output_admittance_refuses_an_inductive_or_negative_node():
         fit.output_admittance(frequency, -1 / R_OUT + 2j * math.pi * frequency * C_PRE)
 
 
-def test_swing_capacitance_is_charge_over_swing():
-    v_pre = np.linspace(0.02, 0.29, 12)
-    assert fit.swing_capacitance(v_pre, np.full(12, C_PRE)) == pytest.approx(C_PRE, rel=1e-9)
-    # a ramp from 50 to 150 fF averages 100 fF, in either sample order
-    ramp = np.linspace(50e-15, 150e-15, 12)
-    assert fit.swing_capacitance(v_pre, ramp) == pytest.approx(100e-15, rel=1e-9)
-    assert fit.swing_capacitance(v_pre[::-1], ramp[::-1]) == pytest.approx(100e-15, rel=1e-9)
+def lagged_crossing(tau, slope, start):
+    """Zero crossing of a ramp from -start through one pole, integrated step by step."""
+    step = tau / 2000
+    time = -start / slope
+    state = -start
+    while state < 0:
+        drive = slope * time
+        state += (drive - state) * step / tau
+        time += step
+    return time
+
+
+def test_ramp_pole_gives_back_the_pole():
+    tau = 25e-6
+    delay = lagged_crossing(tau, 333.3, 0.2)
+    assert fit.ramp_pole(delay, 333.3, 0.2) == pytest.approx(1 / (2 * math.pi * tau), rel=0.01)
+    # a short lead before the crossing shortens the delay of the same pole
+    short = lagged_crossing(tau, 333.3, 0.005)
+    assert short < delay
+    assert fit.ramp_pole(short, 333.3, 0.005) == pytest.approx(1 / (2 * math.pi * tau), rel=0.01)
+    assert fit.ramp_pole(2 * delay, 333.3, 0.2) == pytest.approx(1 / (4 * math.pi * tau), rel=0.01)
+
+
+def test_ramp_pole_refuses_impossible_records():
     with pytest.raises(fit.FitError):
-        fit.swing_capacitance(v_pre, -ramp)
+        fit.ramp_pole(-25e-6, 333.3, 0.2)
+    with pytest.raises(fit.FitError):
+        fit.ramp_pole(25e-6, 333.3, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.ramp_pole(25e-6, -333.3, 0.2)
 
 
 # gain-stage threshold on pre

@@ -1,4 +1,4 @@
-* frost_warden model bench, pre admittance at the balance point
+* frost_warden model bench, pre and tap admittance at the balance point
 .include header.spice
 .include cells.spice
 .include probe.spice
@@ -32,30 +32,5 @@ alter vtapin acmag = 1
 ac dec 10 1 1e3
 let admittance = i(vtapmeter) / v(tap)
 wrdata core_tap.txt real(admittance) imag(admittance)
-destroy all
-
-* pre capacitance over its swing from the low rail to the threshold
-alter vtapin acmag = 0
-alter vpre acmag = 1
-let step = 0
-while step < swing_points
-  let v_now = pre_low + (v_threshold - pre_low) * step / (swing_points - 1)
-  alter vpre dc = $&v_now
-  ac lin 1 10 10
-  let c_now = imag(-i(vpre)) / (2 * pi * 10)
-  echo "pre_capacitance $&v_now $&c_now"
-  destroy all
-  let step = step + 1
-end
-let step = 0
-while step < swing_points
-  let v_now = v_threshold - fine_span + fine_span * step / (swing_points - 1)
-  alter vpre dc = $&v_now
-  ac lin 1 10 10
-  let c_now = imag(-i(vpre)) / (2 * pi * 10)
-  echo "pre_capacitance $&v_now $&c_now"
-  destroy all
-  let step = step + 1
-end
 .endc
 .end

@@ -26,7 +26,7 @@ Collector currents are the sum of the eight devices of a side, read in the last 
 | 0 V | VDD current with the PNPs | 77.3 nA | 76.4 nA | 74.4 nA |
 | 0 V | VDD current without the PNPs | 78.4 nA | 76.5 nA | 81.6 nA |
 
-The ref-side current is largest at VSTOR 1.8 V at ff (0.031 nA). The collector current is drawn from the common source node, whose current Ms bounds, so it does not add to the VDD current. At ff the VDD current is 7.2 nA lower at VSTOR 0 V and 2.8 nA lower at 0.4 V than without the PNPs, and elsewhere it moves by at most 1.1 nA. `uv` stays high in every state below the trip at the three corners, with eight devices a side where the function_pnp bench carries one.
+The ref-side current is largest at VSTOR 1.8 V at ff (0.031 nA). The collector current is drawn from the common source node, whose current Ms bounds, so it does not add to the VDD current. At ff the VDD current is 7.2 nA lower at VSTOR 0 V and 2.8 nA lower at 0.4 V than without the PNPs, and elsewhere it moves by at most 1.1 nA. `uv` stays high in every state below the trip at the three corners. The function_pnp bench carries the same eight devices a side.
 
 ## Runs
 
