@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings datasheet-plots delay-sweep clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings datasheet-plots delay-sweep model-cards clean
 
 all: check
 
@@ -79,6 +79,10 @@ delay-sweep: $(STAMP) layout
 	signoff sim benches/model/delay_sweep.toml delay_sweep --corner $(TABLE_CORNERS) --out build/signoff/delay_sweep -j 3 | tee build/signoff/delay_sweep.log || status=$$?; \
 	$(VENV)/bin/python doc/plot_delay_sweep.py build/signoff/delay_sweep || status=$$?; \
 	exit $$status
+
+# fitted model cards of the last sign-off run, as SIGNOFF_RUN=folder
+model-cards:
+	$(PYTHON) model/collect_cards.py $(SIGNOFF_RUN)
 
 # whole sign-off run
 signoff: $(STAMP)

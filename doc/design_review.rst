@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - A non-tailed pair has no current bound as VSTOR falls, and at VSTOR 0 V the total passes 120 nA.
      - Misses a row
      - One series limiter shared by both pair sides bounds the pair current (R2-2 gives why it is shared), and the current bench reads VSTOR at 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V. The worst figure is 78.4 nA at VSTOR 0 V.
-     - Row ``vdd_current`` at all six points.
+     - Row ``vdd_current`` at all six points, and ``benches/blocks/pnp.spice`` for the PNP collector current that the datasheet states.
    * - DR6
      - A gain-stage load in the `vdd` well copies M0 badly across supply, which moves the trip by about 7 mV.
      - Misses a row
@@ -99,6 +99,32 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - Hides a fault
      - The bench instantiates the divider and the core directly, so that the sign-off tool maps the inner net of the extracted core, and the alpha and headroom benches read inner nets through `let` vectors for the same reason.
      - Own row ``function_pnp`` at every corner, with the PNPs on the extracted core's source node.
+
+   * - R4-1
+     - With its one pole at ``pre``, the first model answered a 10 V/ms ramp in 16.7 us against 34.5 us for the transistors at tt, and a second fit of the same pole still gave 20.2 us. The transistors' delay is a near-fixed lag set by the preamplifier's side nodes, which a slewing ``pre`` node does not reproduce.
+     - Margin risk
+     - The pole sits on the input drive ahead of the tanh transconductance, and its value is fitted to the core's own delay on a falling tap ramp of a third of 1 V/ms. The design note "Pole of the behavioural model" records the three attempts.
+     - ``make delay-sweep``: the model is within 1% of the transistors at 1 V/ms at every corner, 12 to 25% long at 10 V/ms, and a third short at 100 V/s, each recorded in ``doc/data/delay_sweep.csv``.
+   * - R4-2
+     - On a design with a systematic offset, the admittance of the held ``pre`` node read with both inputs at ``vref`` showed negative capacitance, so the fit refused the fault copy at tt and ff.
+     - Hides a fault
+     - The admittance is read at the balance point that the transconductance sweep finds.
+     - The fault ``wide_output_mirror.patch`` of ``frost_warden.toml``, which needs the model bench to fit the faulty core, and ``test_output_admittance_refuses_an_inductive_or_negative_node``.
+   * - R4-3
+     - A model that matches the transistors' trip in the same run cannot see a fault that moves both.
+     - Hides a fault
+     - The model's own falling trip has a row of 1.17 to 1.23 V at every corner, and M10 drawn 30 um wide instead of 20 um is planted as a circuit fault that moves the fitted offset.
+     - Own row ``model_trip`` with the fault ``wide_output_mirror.patch`` (1.2377 V at ff under the fault), and the locked row ``model_agreement`` (0.89 mV worst).
+   * - R4-4
+     - A DC sweep of the model inside the hysteresis band jumped to the ``uv``-high state 10 mV early, and the first hold timer of the model had no DC level and released 437 us late.
+     - Minor
+     - The model's static trip is read on a 0.1 V/s ramp, the transistors' on a 1 V/s ramp, and the hold timer has a leak to ``vss`` and a dropout path that carries no current below ``vdd``. The design notes "Static trip of the model from a DC sweep" and "Power-up hold of the model released late" give the figures.
+     - ``make delay-sweep``, and the model bench, which prints ``model_startup_us`` beside ``transistor_startup_us`` (284 us against 286 us at tt).
+   * - R4-5
+     - The function bench with PNPs counted one kit PNP a side, but the kit's PNP saturation current follows the emitter perimeter, and the source junctions of a side have eight devices' worth of it.
+     - Margin risk
+     - The bench and the PNP block deck both carry eight separate devices a side. The datasheet states the collector current (14.6 nA at ff and VSTOR 0 V, schematic).
+     - Own row ``function_pnp`` at every corner on the extracted core, and ``benches/blocks/pnp.spice`` (``make blocks``).
 
 Crossings
 ---------
@@ -184,3 +210,4 @@ The circuits differ from the reviewed plan in the points below. Each follows fro
 - The dummies that close the cross-quad rows sit in their own `vdd` wells with every terminal on `vdd`, not inside the input wells, which keeps their well capacitance off `tap` and `ref`.
 - The alpha bench injects an AC current into each internal node, because a one-sided input drive reads a common-mode share once the sources are joined.
 - Every bench holds its stimulus 1 ms after power-up, past the power-up hold.
+- The model's one pole is on the input drive ahead of the transconductance, and ``pre`` has no capacitance in the model (R4-1). The model also carries the bias diode on ``ibias``, the two levels of the VDD current and the power-up hold, which the plan did not list.

@@ -39,7 +39,7 @@ The hold works down to VDD 0.54 V. At VDD 0.5 V, ss and 0 C, `uv` lags a power-u
 
 ## Results
 
-Every figure below comes from `signoff run signoff/frost_warden.toml` on the circuits and layout of the commit that carries this table, with the extracted core (`fw_core`, C only) with the divider and MH on the schematic, unless the row says otherwise. The sign-off tool reports such whole-monitor rows as met on the schematic, because the divider is still a schematic. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors and capacitors, and ff 70 C 0.66 V with low ones.
+Every figure below comes from `signoff run signoff/frost_warden.toml` on the circuits, benches and layout of the commit that carries this table, with the extracted core (`fw_core`, C only) with the divider and MH on the schematic, unless the row says otherwise. The sign-off tool reports such whole-monitor rows as met on the schematic, because the divider is still a schematic. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors and capacitors, and ff 70 C 0.66 V with low ones.
 
 | Row | Limit | tt | Worst | Worst corner | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,10 @@ Every figure below comes from `signoff run signoff/frost_warden.toml` on the cir
 | Headroom at the trip (own row) | at least 0.1 V | 0.225 V | 0.124 V | ss, M1 halves | met | extracted core |
 | Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.734 | tt | met | extracted core |
 | Alpha under mismatch, 30 samples a corner | below 0.9 | 0.747 | 0.747 | tt, sample 4 | met | extracted core |
-| Model against transistors | at most 5 mV | | | | model not built | none |
+| Model against transistors, falling trip | at most 5 mV | 0.71 mV | 0.89 mV | ss | met | model and extracted core |
+| Model falling trip (own row) | 1.17 to 1.23 V | 1.2007 V | 1.1936 V, 1.2097 V | ss, ff | met | model |
+
+The same run plants two circuit faults on a copy, each in the schematic and the layout, and both are caught. The cross-coupled pair M7 and M8 drawn 21 um wide instead of 18 um fails the alpha row at tt. The output mirror device M10 drawn 30 um wide instead of 20 um gives the comparator a systematic offset (9.0 mV at tt, 12.7 mV at ff), which the fit carries into the model, whose falling trip then reads 1.2377 V at ff and fails its own row.
 
 `signoff run signoff/fw_core.toml` judges the drawn core alone: DRC clean in KLayout and Magic, LVS matched with every body terminal, 17,262 um2, and alpha 0.734 at tt, 0.720 at ss and 0.733 at ff on the extracted core. Its planted fault (an M1 well merged with an M2 well) fails LVS.
 
@@ -70,6 +73,9 @@ The figures below come from runs outside CI and gate nothing.
 | `make offset-corners`, 30 samples at ss 0 C 0.54 V | offset sigma 3.13 mV | extracted core |
 | `make offset-corners`, 30 samples at ff 70 C 0.66 V | offset sigma 2.85 mV | extracted core |
 | `make crossings`, ss 0 C 0.54 V and ff 70 C 0.54 V, each with high and low resistors | every block works and every row holds, worst delay 33.8 us, worst headroom 0.125 V | schematic |
+| `make delay-sweep`, delay at 10 V/ms from 1.8 V | 34.6 us at tt, 39.2 us at ss, 26.2 us at ff | extracted core |
+| `make delay-sweep`, model delay at 1 V/ms against the transistors | within 1% at every corner | model and extracted core |
+| `make delay-sweep`, model delay at 10 V/ms and 100 V/s against the transistors | 12 to 25% long at 10 V/ms, about a third short at 100 V/s | model and extracted core |
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the divider current is simulated without it. Counted by hand from the kit's coefficients, the worst divider current is 53.2 nA (low resistors, 70 C, `uv` high), which is still under the 60 nA limit.
 
@@ -77,7 +83,7 @@ ngspice drops the temperature coefficient of res_xhigh_po, so the divider curren
 
 ## Running it
 
-You need the tools of this machine kind where they lie: ngspice 45, Magic and Netgen with the SKY130 PDK under `PDK_ROOT`, KLayout, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project needs `signoff` for every row of the specification. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine kind where they lie: ngspice 45, OpenVAF, Magic and Netgen with the SKY130 PDK under `PDK_ROOT`, KLayout, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project needs `signoff` for every row of the specification. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the tests of the measurement code:
 
@@ -92,7 +98,7 @@ make layout
 make demo
 ```
 
-The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout picture, and `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run).
+The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout picture, `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run), `make model-cards` copies the model cards fitted in that run into `model/cards/`, and `make delay-sweep` runs the model over ramp rates from 1 V/s to 10 V/ms at the three corners with transistor anchors and writes `doc/data/delay_sweep.csv` and `doc/delay_sweep.png`, failures included.
 
 ## Benches
 
@@ -110,8 +116,9 @@ Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through r
 | function_pnp | the function bench with the kit's vertical PNP at each input source | works |
 | startup | seven power-up, dropout and slow-ramp runs, each from a discharged circuit | works, startup_time (us) |
 | headroom | fw_core alone at its trip point, reached by a 5 V/s ramp on the tap | vb, headroom, limiter_drop (V) |
+| model | a command bench: block runs of the divider and the core, the model fit, OpenVAF, and the model and the transistors on one 10 V/s falling ramp | trip_error (mV), model_trip (V), the fitted parameters |
 
-The alpha and headroom benches read inner nets through `let` vectors, because the extracted core spells them differently from the schematic.
+The alpha and headroom benches read inner nets through `let` vectors, because the extracted core spells them differently from the schematic. The model bench (`benches/model_bench.py` with its decks in `benches/model/`) reads the simulated netlists that the sign-off tool hands it, brings `pre` of `fw_core` out as a port in a copy of the core, and fits the model with `model/fit.py`.
 
 ## Files
 
@@ -119,6 +126,7 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 |---|---|
 | circuits/ | one hand-written subcircuit a file, with fw_core and the top frost_warden |
 | benches/ | ngspice decks, their shared frames, the measurement code, the bench list that both monitor configurations include, and the block decks in benches/blocks/ |
+| model/ | the Verilog-A model, its parameter fit, and the cards fitted at the three corners |
 | layout/ | the Magic script that draws fw_core, and the script of its picture |
 | signoff/ | the locked limits, the two configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
@@ -126,4 +134,4 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 
 ## Status
 
-The whole monitor works on transistors at every corner and under mismatch, with its comparator core drawn and extracted, and every locked row except the model's is measured and met. The Verilog-A model is not written yet, and the datasheet `doc/datasheet.md` is a draft. `signoff/pending` lists every open item.
+The whole monitor works on transistors at every corner and under mismatch, with its comparator core drawn and extracted, and every locked row is measured and met, the model's included. Both configurations end in SIGNOFF PASS. Two stretch rows are missed (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss), and `signoff/pending` lists them. The datasheet is `doc/datasheet.md`. The divider and MH are still simulated from the schematic.

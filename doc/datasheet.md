@@ -40,6 +40,8 @@ Min and max are taken over the three corners of the specification: tt at 27 C an
 | Offset sigma at the comparator input | 30 samples at tt | | 2.98 | | mV | at most 4 | sign-off run, extracted core |
 | Offset sigma at the comparator input | 30 samples each at ss and ff | 2.85 | | 3.13 | mV | | `make offset-corners`, extracted core |
 | Delay | VSTOR falling at 1 V/ms, static trip to `uv` at half VDD | 31.8 | 36.5 | 41.9 | us | at most 50 | sign-off run, extracted core |
+| Delay | VSTOR falling at 10 V/ms from 1.8 V | 26.2 | 34.6 | 39.2 | us | | `make delay-sweep`, extracted core |
+| Delay | VSTOR falling at 100 V/s from 1.8 V | 48.1 | 56.9 | 63.3 | us | | `make delay-sweep`, extracted core |
 | VDD current | VSTOR 1.8 V | 27.7 | 31.1 | 49.1 | nA | | sign-off run, extracted core |
 | VDD current | largest of VSTOR 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V | 76.1 | 78.4 | 84.6 | nA | at most 120 at tt | sign-off run, extracted core |
 | Divider current | VSTOR 1.8 V, `uv` low | 34.8 | 40.0 | 47.1 | nA | at most 60 | sign-off run, divider on the schematic |
@@ -50,8 +52,10 @@ Min and max are taken over the three corners of the specification: tt at 27 C an
 | Alpha | comparator core at balance | 0.720 | 0.734 | 0.734 | | at most 0.8 at tt, below 0.9 | sign-off run, extracted core |
 | Least saturated drain-source voltage | monitor at its trip | 0.124 | 0.225 | 0.225 | V | at least 0.1 | sign-off run (headroom bench), extracted core |
 | Input-PNP collector current, tap side | VSTOR 0 V, estimate | 0.044 | 1.53 | 14.6 | nA | | `pnp` block deck, schematic |
+| Model falling trip | 10 V/s, model fitted at the corner | 1.1936 | 1.2007 | 1.2097 | V | 1.17 to 1.23 | sign-off run, model |
+| Model against transistors, falling trip | 10 V/s, same run | 0.47 | 0.71 | 0.89 | mV | at most 5 | sign-off run, model and extracted core |
 
-The whole monitor powers up and trips both ways at every corner, under mismatch in all 90 samples, with the kit's vertical PNP at each input source, and through the seven start-up cases (sign-off run, extracted core). At VDD 0.5 V it works at tt and ff but not at ss, 0 C, where `uv` lags a power-up 0.1 ms after VDD went off by about 5 us. That row is a stretch target.
+The whole monitor powers up and trips both ways at every corner, under mismatch in all 90 samples, with eight of the kit's vertical PNPs at each input source, and through the seven start-up cases (sign-off run, extracted core). At VDD 0.5 V it works at tt and ff but not at ss, 0 C, where `uv` lags a power-up 0.1 ms after VDD went off by about 5 us. That row is a stretch target.
 
 `make datasheet-plots` writes the plots below and the figures they show, in `data/signoff_figures.csv`, from the folder of the last sign-off run.
 
@@ -64,6 +68,22 @@ ngspice drops the temperature coefficient of res_xhigh_po, so the divider curren
 ![Falling and rising trip at each corner](trip_corners.png)
 
 The plot shows the falling and rising trips of the trip bench at each corner, from the sign-off run on the extracted core, with the 1.17 and 1.23 V limits of the falling trip. The hysteresis stays within 48.0 to 48.8 mV.
+
+## Delay against ramp rate
+
+The delay is the time from VSTOR crossing the static falling trip to `uv` rising through half VDD. On the specification's 1 V/ms ramp it is 36.5 us at tt and 41.9 us at ss (sign-off run, extracted core). About 10 us of it is the RC of the divider's 12-unit Thevenin resistance with the 1.03 pF on `tap`, and the rest is the comparator.
+
+![Delay against the VSTOR ramp rate](delay_sweep.png)
+
+The curves are the behavioural model, fitted at each corner, on ramps from 1.8 V down to 1.0 V at 1 V/s to 10 V/ms. The squares are the transistors (extracted core) on the same ramps at 100 V/s, 1 V/ms and 10 V/ms. Each delay is counted from its own static trip, read on a 0.1 V/s ramp for the model and a 1 V/s ramp for the transistors. The figures and the command that made them are in `data/delay_sweep.csv` (`make delay-sweep`).
+
+| Ramp | tt transistors | tt model | ss transistors | ss model | ff transistors | ff model |
+|---|---|---|---|---|---|---|
+| 100 V/s | 56.9 us | 37.8 us | 63.3 us | 42.5 us | 48.1 us | 32.7 us |
+| 1 V/ms | 38.1 us | 37.8 us | 42.8 us | 42.6 us | 32.7 us | 32.7 us |
+| 10 V/ms | 34.6 us | 38.8 us | 39.2 us | 44.8 us | 26.2 us | 32.7 us |
+
+At 1 V/ms the model is within 1% of the transistors at every corner. At 10 V/ms it answers 12 to 25% late, which puts it on the cautious side of the transistors, and the ff point is outside the 20% that the sweep table flags. Below 1 V/ms the transistors' delay grows, because `pre` then passes the gain-stage threshold slowly enough for the gate-drain capacitance of M11 to hold it, while the model keeps a near-fixed lag and reads about a third low at 100 V/s. In VSTOR terms that error is under 2 mV. The design note "Pole of the behavioural model" records why one pole cannot follow both ends.
 
 ## Supply and divider current
 
@@ -126,6 +146,41 @@ When VSTOR has collapsed, the common source node of the pair sits 0.40 to 0.46 V
 | 0 V | 1.53 nA | 0.044 nA | 14.6 nA |
 
 The table gives the tap-side collector current of the `pnp` block deck (`signoff sim benches/blocks/blocks.toml pnp`, schematic). Readings of a few pA are the simulator's minimum conductance and not device current, and the ref side stays below 0.04 nA. The collector current is drawn from the common source node, whose current Ms bounds, so it does not raise the VDD current. At ff and VSTOR 0 V the VDD current is 74.4 nA with the PNPs against 81.6 nA without them (current bench, schematic). `uv` stays high in every state below the trip. The design note "Input PNP substrate current at low VSTOR" gives the device count and the runs.
+
+## Behavioural model
+
+`model/frost_warden.va` is a Verilog-A module with the ports of `frost_warden`, for chip-level simulations in which the transistors would be too slow. It contains the divider as its unit counts with MH across the bottom unit, the capacitance of `tap`, the preamplifier as its input offset, one pole and a tanh-limited transconductance into `pre` with its output resistance, a smooth output stage, the bias diode on `ibias`, the VDD current between its two levels and the power-up hold. It uses no event function, so OpenVAF compiles it for ngspice:
+
+```
+openvaf model/frost_warden.va -o build/frost_warden.osdi
+```
+
+In your deck, load the compiled model in a `.control` block ahead of the circuit, include the card of your corner, and place the monitor as an `N` device:
+
+```
+.control
+pre_osdi build/frost_warden.osdi
+.endc
+.include model/cards/fw_model_tt_27C_0v60.spice
+nmonitor vstor vdd vss vref ibias uv fw_model
+```
+
+The cards in `model/cards/` hold every parameter as fitted at the three corners by the model bench of the sign-off run (`make model-cards`). The model bench simulates the blocks of the extracted core and the schematic divider at the corner that it runs: the divider in both `uv` states and its response into the core's `tap` capacitance, the core with `pre` held for the gain-stage threshold, Gm, offset and output resistance, the core on a falling tap ramp for the pole, and the whole monitor on a 10 V/s ramp for the hold time and its falling trip. It then compiles the model in its own run folder and runs it on the same ramp.
+
+| Parameter | Meaning | tt | ss | ff |
+|---|---|---|---|---|
+| `r_unit` | one divider unit | 833 kOhm | 958 kOhm | 708 kOhm |
+| `r_switch` | MH on-resistance | 8.5 kOhm | 21.3 kOhm | 5.8 kOhm |
+| `c_tap` | capacitance of `tap` | 1.03 pF | 1.03 pF | 1.03 pF |
+| `v_offset` | tap less ref at the trip | 0.37 mV | -2.00 mV | 3.34 mV |
+| `f_pole` | preamplifier pole | 5.78 kHz | 5.18 kHz | 6.65 kHz |
+| `gm` | transconductance | 273 nS | 223 nS | 326 nS |
+| `i_max` | current limit of the tanh | 15.2 nA | 12.9 nA | 19.9 nA |
+| `r_out` | output resistance of `pre` | 473 MOhm | 442 MOhm | 365 MOhm |
+| `v_threshold` | `pre` at the gain-stage threshold | 0.288 V | 0.347 V | 0.213 V |
+| `t_hold` | hold release after VDD reaches half its level | 303 us | 522 us | 12.9 us |
+
+The model's falling trip on the 10 V/s ramp lies within 0.89 mV of the transistors' at every corner (sign-off run), and the planted fault that draws M10 30 um wide instead of 20 um moves the fitted offset to 9.0 mV at tt and 12.7 mV at ff, and the model's trip to 1.2377 V at ff, outside its 1.17 to 1.23 V row (fault run of the sign-off). The hold releases within 5 us of the transistors. The model leaves out mismatch, the supply dependence of the trip (at most 4.1 mV across VDD on the transistors), the substrate PNP and the slow-ramp growth of the delay described above. Its VDD current follows only its two fitted levels, so use the current table above for power budgets.
 
 ## Layout
 
