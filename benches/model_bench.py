@@ -197,7 +197,7 @@ def core_transconductance(folder, corner, v_threshold):
     tap_source, (v_input, current, vb) = wrdata(folder / "core_transconductance.txt", 3)
     check_nodes("held-pre sweep", {}, vb=vb)
     figures = fit.transconductance(v_input, current)
-    figures["tap_balance"] = fit.transconductance(tap_source, current)["v_offset"]
+    figures["tap_balance"] = fit.single_crossing(tap_source, current, 0.0, "fall", "tap balance")
     return figures
 
 

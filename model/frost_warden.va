@@ -45,7 +45,7 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
     // power-up hold, time from VDD at half its level to the release of uv in s
     parameter real t_hold = 300e-6 from (0:inf);
 
-    // rail clamp of the preamplifier output and the hold timer
+    // rail clamp of pre, hold timer and pole node
     localparam real g_clamp = 1e-6;
     localparam real v_soft = 10e-3;
     localparam real c_hold = 1e-12;
