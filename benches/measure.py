@@ -157,16 +157,20 @@ def spans(mask):
     return list(zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1))
 
 
+def span_problem(name, values):
+    """A note when a node leaves the physical range, else None."""
+    low, high = float(np.min(values)), float(np.max(values))
+    if low < NODE_MIN or high > NODE_MAX:
+        return f"node {name} spans {low:.3g} to {high:.3g} V"
+    return None
+
+
 def node_problems(plot, skip=("mark_",)):
     """Nodes that leave the physical range anywhere in the record."""
-    problems = []
-    for name, values in plot.voltages().items():
-        if name.startswith(skip) or plot.complex:
-            continue
-        low, high = float(np.min(values)), float(np.max(values))
-        if low < NODE_MIN or high > NODE_MAX:
-            problems.append(f"node {name} spans {low:.3g} to {high:.3g} V")
-    return problems
+    if plot.complex:
+        return []
+    found = (span_problem(name, values) for name, values in plot.voltages().items() if not name.startswith(skip))
+    return [problem for problem in found if problem]
 
 
 def bias_problems(plot, vb="ibias", expect="mark_expect"):

@@ -108,8 +108,8 @@ def run_deck(folder, deck):
     return log
 
 
-def echoed(log, tag, count, rows=False):
-    """The numbers of the log lines that begin with tag."""
+def echoed(log, tag, count):
+    """The numbers of the one log line that begins with tag."""
     found = []
     for line in log.split("\n"):
         words = line.split()
@@ -121,12 +121,12 @@ def echoed(log, tag, count, rows=False):
             found.append([float(word) for word in words[1:]])
         except ValueError:
             raise BenchError(f"{tag}: unreadable value in {line.strip()!r}") from None
-    if not found or (len(found) != 1 and not rows):
+    if len(found) != 1:
         raise BenchError(f"{tag}: {len(found)} lines in the log")
-    values = np.array(found)
+    values = np.array(found[0])
     if not np.all(np.isfinite(values)):
         raise BenchError(f"{tag}: a value is not finite")
-    return values if rows else values[0]
+    return values
 
 
 def wrdata(path, count):
@@ -151,9 +151,9 @@ def wrdata(path, count):
 def check_nodes(where, voltages, vb=None):
     """Raise when a node leaves the physical range or the bias pin sits too low."""
     for name, value in voltages.items():
-        low, high = float(np.min(value)), float(np.max(value))
-        if low < measure.NODE_MIN or high > measure.NODE_MAX:
-            raise BenchError(f"{where}: node {name} spans {low:.3g} to {high:.3g} V")
+        problem = measure.span_problem(name, value)
+        if problem:
+            raise BenchError(f"{where}: {problem}")
     if vb is not None and float(np.min(vb)) < measure.VB_MIN:
         raise BenchError(f"{where}: ibias at {float(np.min(vb)):.3g} V, below {measure.VB_MIN} V")
 

@@ -7,9 +7,10 @@ from scipy.optimize import brentq, minimize_scalar
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 DIVIDER_UNITS = (36, 17, 1)
+UNIT_COUNTS = ("n_top", "n_mid", "n_bottom")
 
 # parameters of the Verilog-A model, in the order of its .model card
-CARD_ORDER = ("n_top", "n_mid", "n_bottom", "r_unit", "r_switch", "v_switch", "c_tap",
+CARD_ORDER = UNIT_COUNTS + ("r_unit", "r_switch", "v_switch", "c_tap",
               "gm", "i_max", "v_offset", "r_out", "f_pole", "v_threshold", "v_edge",
               "i_bias", "v_bias", "n_bias", "i_supply_high", "i_supply_low", "t_hold")
 
@@ -67,7 +68,7 @@ def divider(vstor_good, tap_good, current_good, vstor_uv, tap_uv, units=DIVIDER_
     r_unit = vstor_good / (current_good * total)
     r_switch = r_unit * bottom_on * n_bottom / (n_bottom - bottom_on)
     return {"ratio_good": ratio_good, "ratio_uv": ratio_uv, "r_unit": r_unit, "r_switch": r_switch,
-            "n_top": n_top, "n_mid": n_mid, "n_bottom": n_bottom}
+            **dict(zip(UNIT_COUNTS, units))}
 
 
 def switch_threshold(v_gate, ratio):
@@ -187,5 +188,5 @@ def model_card(parameters, name="fw_model"):
         value = parameters[key]
         if not math.isfinite(value):
             raise FitError(f"model card: {key} is not finite")
-        words.append(f"{key}={int(value)}" if key.startswith("n_") and key != "n_bias" else f"{key}={value:.6g}")
+        words.append(f"{key}={int(value)}" if key in UNIT_COUNTS else f"{key}={value:.6g}")
     return f".model {name} frost_warden\n+ " + "\n+ ".join(words) + "\n"

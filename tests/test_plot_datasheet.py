@@ -58,27 +58,20 @@ def test_missing_sample_fails(run):
         plot_datasheet.load_run(run)
 
 
-def test_garbled_line_fails(run):
-    edit(run / "spec" / "trip" / "ff_70C_0v66" / "post.log", "falling_trip = 1.21", "falling_trip = 1.2.1")
-    with pytest.raises(plot_datasheet.FigureError, match="garbled"):
-        plot_datasheet.load_run(run)
-
-
-def test_missing_figure_fails(run):
-    edit(run / "spec" / "trip" / "tt_27C_0v60" / "post.log", "rising_trip = ", "rising trip ")
-    with pytest.raises(plot_datasheet.FigureError, match="no figure rising_trip"):
+@pytest.mark.parametrize("where, old, new, message", [
+    ("trip/ff_70C_0v66", "falling_trip = 1.21", "falling_trip = 1.2.1", "garbled"),
+    ("trip/tt_27C_0v60", "rising_trip = ", "rising trip ", "no figure rising_trip"),
+    ("current/tt_27C_0v60", "vdd_current = 80\n", "", "5 values of vdd_current"),
+], ids=["garbled line", "missing figure", "short current list"])
+def test_damaged_output_fails(run, where, old, new, message):
+    edit(run / "spec" / where / "post.log", old, new)
+    with pytest.raises(plot_datasheet.FigureError, match=message):
         plot_datasheet.load_run(run)
 
 
 def test_bench_without_figure_fails(run):
     (run / "spec" / "current" / "ss_0C_0v54" / "post.log").write_text("no figure: state check failed\n")
     with pytest.raises(plot_datasheet.FigureError, match="gave no figure"):
-        plot_datasheet.load_run(run)
-
-
-def test_short_current_list_fails(run):
-    edit(run / "spec" / "current" / "tt_27C_0v60" / "post.log", "vdd_current = 80\n", "")
-    with pytest.raises(plot_datasheet.FigureError, match="5 values of vdd_current"):
         plot_datasheet.load_run(run)
 
 
