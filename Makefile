@@ -46,10 +46,12 @@ sim: $(STAMP)
 offset-corners: $(STAMP)
 	signoff sim $(CONFIG) offset --corner ss_0C_0v54,ff_70C_0v66
 
-# draw the comparator core, cell views and GDS under build
+# draw the comparator core and the divider, cell views and GDS under build
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fw_core.tcl
 	test -s build/fw_core.mag -a -s build/fw_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fw_divider.tcl
+	test -s build/fw_divider.mag -a -s build/fw_divider.gds
 
 # plot of the drawn core
 layout-plot: layout

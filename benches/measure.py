@@ -440,6 +440,29 @@ def measure_alpha(plots):
     return {"alpha": math.sqrt(ratios[0] * ratios[1]), "alpha_side1": ratios[0], "alpha_side2": ratios[1]}
 
 
+def measure_divider(plots, vdd_min=0.4, vstor_min=1.0):
+    """Tap ratio with uv low and high, and its error in percent from 1/3 and 17/53."""
+    if len(plots) != 1:
+        raise MeasureError(f"the divider record holds {len(plots)} plots, not one")
+    plot = plots[0]
+    problems = node_problems(plot)
+    figures = {}
+    for number, state, target in ((1, "low", 1 / 3), (2, "high", 17 / 53)):
+        mask = window_mask(plot, number)
+        uv = time_mean(plot["time"], plot["uv"], mask)
+        vstor = time_mean(plot["time"], plot["vstor"], mask)
+        if (uv > 0.1 * vdd_min) if state == "low" else (uv < vdd_min):
+            problems.append(f"uv at {uv:.3g} V in the {state} window")
+        if vstor < vstor_min:
+            problems.append(f"vstor at {vstor:.3g} V in the {state} window")
+        ratio = time_mean(plot["time"], plot["tap"], mask) / vstor
+        figures[f"tap_ratio_{state}"] = ratio
+        figures[f"tap_error_{state}"] = 100 * (ratio / target - 1)
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+    return figures
+
+
 MEASURES = {
     "trip": (measure_trip, ["trip.raw", "trip_nodes.raw"]),
     "supply": (measure_supply, ["supply.raw", "supply_nodes.raw"]),
@@ -450,6 +473,7 @@ MEASURES = {
     "function": (measure_function, ["function.raw", "function_nodes.raw"]),
     "startup": (measure_startup, ["startup.raw", "startup_nodes.raw"]),
     "headroom": (measure_headroom, ["headroom.raw", "headroom_nodes.raw"]),
+    "divider": (measure_divider, ["divider_ratio.raw"]),
     "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
 }
 
