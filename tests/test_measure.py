@@ -488,3 +488,65 @@ def test_headroom_garbled_record_fails(tmp_path, capsys):
     assert code != 0
     output = capsys.readouterr().out
     assert "no figure" in output and ("cut short" in output or "garbled" in output)
+
+
+def divider_vectors(low_ratio=1 / 3, high_ratio=17 / 53, uv_first=0.0, uv_second=VDD):
+    """Settled vstor at 1.8 V, uv in two states, each with its own window and tap ratio."""
+    time = np.linspace(0, 2e-3, 2001)
+    vstor = np.full_like(time, 1.8)
+    second = time >= 1e-3
+    uv = np.where(second, uv_second, uv_first)
+    tap = vstor * np.where(second, high_ratio, low_ratio)
+    window = np.interp(time, [0, 0.8e-3, 0.8e-3 + 1e-9, 0.95e-3, 0.95e-3 + 1e-9, 1.8e-3, 1.8e-3 + 1e-9,
+                              1.95e-3, 1.95e-3 + 1e-9, 2e-3], [0, 0, 1, 1, 0, 0, 2, 2, 0, 0])
+    return {"time": time, "vstor": vstor, "tap": tap, "ref": np.full_like(time, 0.4),
+            "vref": np.full_like(time, 0.4), "uv": uv, "mark_window": window}
+
+
+@pytest.mark.parametrize("low, high", [(0.3340, 0.3200), (0.3330, 0.3215)])
+def test_divider_known_answer(tmp_path, capsys, low, high):
+    print(f"divider with tap ratios {low} and {high}")
+    code, figures, _ = run_bench(tmp_path, "divider", [divider_vectors(low, high)], capsys)
+    assert code == 0
+    assert figures["tap_ratio_low"][0] == pytest.approx(low, rel=1e-6)
+    assert figures["tap_ratio_high"][0] == pytest.approx(high, rel=1e-6)
+    assert figures["tap_error_low"][0] == pytest.approx(100 * (3 * low - 1), abs=1e-6)
+    assert figures["tap_error_high"][0] == pytest.approx(100 * (53 * high / 17 - 1), abs=1e-6)
+
+
+def test_divider_swapped_states_fail(tmp_path, capsys):
+    print("divider record with uv high first and low second")
+    vectors = divider_vectors(17 / 53, 1 / 3, uv_first=VDD, uv_second=0.0)
+    code, figures, output = run_bench(tmp_path, "divider", [vectors], capsys)
+    assert code != 0 and not figures
+    assert "uv at" in output
+
+
+def test_divider_swapped_ratios_read_wrong(tmp_path, capsys):
+    print("divider record whose tap ratios belong to the other uv state")
+    code, figures, _ = run_bench(tmp_path, "divider", [divider_vectors(17 / 53, 1 / 3)], capsys)
+    assert code == 0
+    assert abs(figures["tap_error_low"][0]) > 1 and abs(figures["tap_error_high"][0]) > 1
+
+
+def test_divider_missing_record_fails(tmp_path, capsys):
+    code = measure.main(["divider", "--dir", str(tmp_path)])
+    assert code != 0
+    assert "no raw file" in capsys.readouterr().out
+
+
+def test_divider_garbled_record_fails(tmp_path, capsys):
+    print("divider record cut in half")
+    write_raw(tmp_path / "divider_ratio.raw", divider_vectors())
+    text = (tmp_path / "divider_ratio.raw").read_text()
+    (tmp_path / "divider_ratio.raw").write_text(text[: len(text) // 2])
+    code = measure.main(["divider", "--dir", str(tmp_path)])
+    assert code != 0
+
+
+def test_divider_missing_tap_fails(tmp_path, capsys):
+    vectors = divider_vectors()
+    del vectors["tap"]
+    code, figures, output = run_bench(tmp_path, "divider", [vectors], capsys)
+    assert code != 0 and not figures
+    assert "no vector tap" in output
