@@ -82,8 +82,7 @@ XRcomp10 comp9 comp10 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp11 comp10 comp11 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp12 comp11 ref vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 
-* estimated wire loads, until the divider is drawn
-Ctap tap vss 10f
-Cref ref vss 10f
+* Kick capacitor
+XCkick ref uv sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends fw_divider

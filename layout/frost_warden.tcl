@@ -1,0 +1,186 @@
+# frost-warden macro top cell
+
+# placement and wiring grid in internal units of 5 nm
+set channel_pitch 200
+set wire_width 100
+set edge_gap 200
+
+# nets joined between the cells, bottom track first, and the ports in the schematic's order
+set joins {vss tap ref vref uv}
+set ports {vstor vdd vss vref ibias uv}
+
+# paint one layer on a box given by any two corners
+proc paint_box {layer x0 y0 x1 y1} {
+    box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# read the port labels of a drawn cell, as net, layer and centre
+proc port_labels {cell} {
+    set found {}
+    set handle [open $cell.mag]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        switch [lindex $fields 0] {
+            rlabel {lassign [lrange $fields 2 5] x0 y0 x1 y1}
+            flabel {lassign [lrange $fields 3 6] x0 y0 x1 y1}
+            default continue
+        }
+        lappend found [list [lindex $fields end] [lindex $fields 1] [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+    }
+    return $found
+}
+
+# find one port of a placed cell, as layer, x and y in the top cell
+proc port_of {cell net dx dy} {
+    foreach item [port_labels $cell] {
+        lassign $item name layer x y
+        if {$name eq $net} {return [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]}
+    }
+    error "$cell has no label $net"
+}
+
+# step up from a label's layer to metal4 at x y, with the pads that each via needs
+# The metal4 landing sits one via pitch left of the label, off any via2 below it.
+proc up_to_metal4 {layer x y} {
+    set layers {metal1 metal2 metal3 metal4}
+    set level [lsearch $layers $layer]
+    if {$level < 0} {error "label on $layer, not on metal1 to metal4"}
+    if {$level <= 0} {
+        paint_box metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+        paint_box metal2 [expr {$x - 32}] [expr {$y - 40}] [expr {$x + 32}] [expr {$y + 40}]
+        paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    }
+    if {$level <= 1} {
+        paint_box metal2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+        paint_box metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+        set x [expr {$x - 100}]
+        paint_box metal3 [expr {$x - 50}] [expr {$y - 38}] [expr {$x + 138}] [expr {$y + 38}]
+    }
+    if {$level <= 2} {
+        if {$level == 2} {set x [expr {$x - 100}]}
+        paint_box metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+        paint_box metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+        paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    }
+    return $x
+}
+
+# drop a via3 with its pads at x y
+proc via3_at {x y} {
+    paint_box metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_box metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+cd build
+load frost_warden -force
+snap internal
+drc off
+
+# place the divider at the origin and the core above it, past a channel of one track a joined net
+box 0 0 0 0
+getcell fw_divider
+identify xdiv
+lassign [box values] divider_llx divider_lly divider_urx divider_ury
+set channel_bottom [expr {$divider_ury + $edge_gap}]
+set core_y [expr {$channel_bottom + ([llength $joins] + 1) * $channel_pitch}]
+box 0 $core_y 0 $core_y
+getcell fw_core
+identify xcore
+lassign [box values] core_llx core_lly core_urx core_ury
+
+# bring each label of both cells up to metal4
+foreach net [concat $joins vdd ibias] {
+    lassign [port_of fw_core $net 0 $core_y] layer x y
+    set core_pin($net) [list [up_to_metal4 $layer $x $y] $y]
+}
+foreach net [concat $joins vstor] {
+    lassign [port_of fw_divider $net 0 0] layer x y
+    set divider_pin($net) [list [up_to_metal4 $layer $x $y] $y]
+}
+
+# move uv's drop beside vref's, so that the right-hand stubs stay clear of it
+lassign $core_pin(vref) vref_x vref_y
+lassign $core_pin(uv) uv_x uv_y
+set uv_drop [expr {$vref_x + 500}]
+paint_box metal4 $uv_drop [expr {$uv_y - $wire_width / 2}] $uv_x [expr {$uv_y + $wire_width / 2}]
+set core_pin(uv) [list $uv_drop $uv_y]
+
+# check that no drop from the core meets a rise from the divider inside the channel
+set half [expr {$wire_width / 2}]
+set index 0
+foreach net $joins {
+    set track($net) [expr {$channel_bottom + ($index + 1) * $channel_pitch}]
+    incr index
+}
+foreach upper $joins {
+    foreach lower $joins {
+        if {$upper eq $lower || $track($lower) <= $track($upper)} continue
+        if {abs([lindex $core_pin($upper) 0] - [lindex $divider_pin($lower) 0]) < $wire_width + 80} {
+            error "the $upper drop meets the $lower rise in the channel"
+        }
+    }
+}
+
+# join each net over a metal4 drop, a metal3 track in the channel and a metal4 rise
+foreach net $joins {
+    lassign $core_pin($net) cx cy
+    lassign $divider_pin($net) dx dy
+    set y $track($net)
+    paint_box metal4 [expr {$cx - $half}] $y [expr {$cx + $half}] $cy
+    paint_box metal4 [expr {$dx - $half}] $dy [expr {$dx + $half}] $y
+    via3_at $cx $y
+    via3_at $dx $y
+    paint_box metal3 [expr {min($cx, $dx) - $half}] [expr {$y - $half}] [expr {max($cx, $dx) + $half}] [expr {$y + $half}]
+}
+
+# read the edges once every join is drawn
+select top cell
+lassign [box values] left bottom right top
+
+# run each port to the cell edge on metal4, vref and vstor to the left and the rest to the right
+foreach net $ports {
+    if {$net eq "vstor"} {
+        lassign $divider_pin($net) x y
+    } else {
+        lassign $core_pin($net) x y
+    }
+    if {$net eq "vref" || $net eq "vstor"} {
+        set x0 $left
+        set x1 [expr {$x + $half}]
+        set pin_x0 $left
+    } else {
+        set x0 [expr {$x - $half}]
+        set x1 $right
+        set pin_x0 [expr {$right - $wire_width}]
+    }
+    paint_box metal4 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    set edge($net) [list $pin_x0 $y]
+}
+
+# label the ports at the edge
+set index 1
+foreach net $ports {
+    lassign $edge($net) x y
+    box $x [expr {$y - $half}] [expr {$x + $wire_width}] [expr {$y + $half}]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# report the box and the area
+select top cell
+lassign [box values] llx lly urx ury
+set width [expr {($urx - $llx) * 0.005}]
+set height [expr {($ury - $lly) * 0.005}]
+puts [format "frost_warden box %d %d %d %d, %.2f um by %.2f um, %.0f um2" $llx $lly $urx $ury $width $height [expr {$width * $height}]]
+
+# write the cell, its GDS and its abstract under build
+save frost_warden
+gds write frost_warden.gds
+lef write -hide
+quit -noprompt
