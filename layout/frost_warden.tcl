@@ -42,65 +42,88 @@ proc port_of {cell net dx dy} {
     error "$cell has no label $net"
 }
 
-# step up from a label's layer to metal4 at x y, with the pads that each via needs
-# The metal4 landing sits one via pitch left of the label, off any via2 below it.
-proc up_to_metal4 {layer x y} {
+# pads of each via, as cut, lower metal and upper metal half sizes
+set via_pads {
+    via1 {metal1 metal2 26 26 32 26 32}
+    via2 {metal2 metal3 28 28 38 38 38}
+    via3 {metal3 metal4 32 50 50 50 50}
+}
+
+# half width of a bridge between two vias, as wide as the largest pad on its layer, so that no notch is left
+set bridge {metal1 32 metal2 38 metal3 50 metal4 50}
+
+# paint one via with its pads at x y
+proc via_at {via x y} {
+    global via_pads
+    lassign [dict get $via_pads $via] lower upper cut lower_x lower_y upper_x upper_y
+    paint_box $lower [expr {$x - $lower_x}] [expr {$y - $lower_y}] [expr {$x + $lower_x}] [expr {$y + $lower_y}]
+    paint_box $upper [expr {$x - $upper_x}] [expr {$y - $upper_y}] [expr {$x + $upper_x}] [expr {$y + $upper_y}]
+    paint_box $via [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# step up from a label's layer to metal4, one via at each step from a landing beside the label
+# Magic lets a via painted over another via or a contact in the plane that they share replace it,
+# in its own cell and across the hierarchy, so no via lands on the label or on the via below it.
+proc up_to_metal4 {layer x y {step_x -100} {step_y 0}} {
+    global bridge
     set layers {metal1 metal2 metal3 metal4}
     set level [lsearch $layers $layer]
     if {$level < 0} {error "label on $layer, not on metal1 to metal4"}
-    if {$level <= 0} {
-        paint_box metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-        paint_box metal2 [expr {$x - 32}] [expr {$y - 40}] [expr {$x + 32}] [expr {$y + 40}]
-        paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    set landing_x [expr {$x - 100}]
+    set half [dict get $bridge $layer]
+    paint_box $layer [expr {min($x, $landing_x) - $half}] [expr {$y - $half}] [expr {max($x, $landing_x) + $half}] [expr {$y + $half}]
+    set x $landing_x
+    foreach via [lrange {via1 via2 via3} $level end] metal [lrange {metal2 metal3 metal4} $level end] {
+        via_at $via $x $y
+        if {$metal eq "metal4"} break
+        set next_x [expr {$x + $step_x}]
+        set next_y [expr {$y + $step_y}]
+        set half [dict get $bridge $metal]
+        paint_box $metal [expr {min($x, $next_x) - $half}] [expr {min($y, $next_y) - $half}] [expr {max($x, $next_x) + $half}] [expr {max($y, $next_y) + $half}]
+        set x $next_x
+        set y $next_y
     }
-    if {$level <= 1} {
-        paint_box metal2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
-        paint_box metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
-        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-        set x [expr {$x - 100}]
-        paint_box metal3 [expr {$x - 50}] [expr {$y - 38}] [expr {$x + 138}] [expr {$y + 38}]
-    }
-    if {$level <= 2} {
-        if {$level == 2} {set x [expr {$x - 100}]}
-        paint_box metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-        paint_box metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-        paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    }
-    return $x
+    return [list $x $y]
 }
 
 # drop a via3 with its pads at x y
 proc via3_at {x y} {
-    paint_box metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-    paint_box metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-    paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    via_at via3 $x $y
 }
 
+# start from an empty top cell, since load keeps what an earlier run saved
 cd build
+file delete -force frost_warden.mag
 load frost_warden -force
 snap internal
 drc off
 
-# place the divider at the origin and the core above it, past a channel of one track a joined net
+# place the divider's origin at the origin and the core above it, past a channel of one track a joined net
+# Both cells go in by their origins, which is where their labels are read from.
 box 0 0 0 0
-getcell fw_divider
+getcell fw_divider child 0 0 parent 0 0
 identify xdiv
 lassign [box values] divider_llx divider_lly divider_urx divider_ury
 set channel_bottom [expr {$divider_ury + $edge_gap}]
 set core_y [expr {$channel_bottom + ([llength $joins] + 1) * $channel_pitch}]
 box 0 $core_y 0 $core_y
-getcell fw_core
+getcell fw_core child 0 0 parent 0 $core_y
 identify xcore
 lassign [box values] core_llx core_lly core_urx core_ury
 
 # bring each label of both cells up to metal4
 foreach net [concat $joins vdd ibias] {
     lassign [port_of fw_core $net 0 $core_y] layer x y
-    set core_pin($net) [list [up_to_metal4 $layer $x $y] $y]
+    set core_pin($net) [up_to_metal4 $layer $x $y]
 }
 foreach net [concat $joins vstor] {
     lassign [port_of fw_divider $net 0 0] layer x y
-    set divider_pin($net) [list [up_to_metal4 $layer $x $y] $y]
+    if {$net eq "vss"} {
+        # climb along the ring, which is the divider's left edge
+        set divider_pin($net) [up_to_metal4 $layer $x $y 0 100]
+    } else {
+        set divider_pin($net) [up_to_metal4 $layer $x $y]
+    }
 }
 
 # move uv's drop beside vref's, so that the right-hand stubs stay clear of it

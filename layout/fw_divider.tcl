@@ -160,7 +160,7 @@ lassign [node_at [lindex $string_nodes end]] vss_x vss_pad vss_side
 set contact_y [expr {$ring_y($vss_side) - $sign($vss_side) * 17}]
 paint_box locali [expr {$vss_x - 80}] [expr {$contact_y - $sign($vss_side) * 70}] [expr {$vss_x + 80}] [expr {$contact_y + $sign($vss_side) * 50}]
 paint_box viali [expr {$vss_x - 17}] [expr {$contact_y - 17}] [expr {$vss_x + 17}] [expr {$contact_y + 17}]
-paint_box metal1 [expr {$vss_x - 30}] $vss_pad [expr {$vss_x + 30}] [expr {$contact_y - $sign($vss_side) * 47}]
+paint_box metal1 [expr {$vss_x - 30}] $vss_pad [expr {$vss_x + 30}] [expr {$contact_y + $sign($vss_side) * 47}]
 
 # place MH above the row, its drain to the right of the hyst node
 lassign [node_at [lindex $string_nodes $hyst_at]] hyst_x hyst_pad hyst_side
