@@ -440,6 +440,66 @@ def measure_alpha(plots):
     return {"alpha": math.sqrt(ratios[0] * ratios[1]), "alpha_side1": ratios[0], "alpha_side2": ratios[1]}
 
 
+# ripple runs in deck order, each recorded in both files
+RIPPLE_RUNS = ["vdd_10k", "vdd_100k", "vdd_1m", "vstor_10k", "vstor_100k", "vstor_1m"]
+
+
+def ripple_run(name, plot, half="half_supply"):
+    """Faults of one ripple run and its uv edges through the DC half supply, by window."""
+    time, marker, output, middle = plot["time"], plot["mark_expect"], plot["uv"], plot[half]
+    faults = []
+    wrong_low = marked(marker, LOW) & (output > 2 * LEVEL_MARGIN * middle)
+    wrong_high = marked(marker, HIGH) & (output < 2 * (1 - LEVEL_MARGIN) * middle)
+    for wrong, level in ((wrong_low, "low"), (wrong_high, "high")):
+        if np.any(wrong):
+            faults.append(f"{name}: uv not {level} at {time[np.argmax(wrong)]:.6g} s")
+
+    # count edges in each one-edge span, named by its window number
+    edges = {}
+    for first, last in spans(marked(marker, EDGE)):
+        window = slice(first, last + 1)
+        number = int(round(float(np.median(plot["mark_window"][window]))))
+        if number < 1 or number in edges:
+            raise MeasureError(f"{name}: one-edge span at {time[first]:.6g} s has no window of its own")
+        offset = output[window] - middle[window]
+        found = np.sort(np.concatenate((crossings(time[window], offset, 0.0, "rise"),
+                                        crossings(time[window], offset, 0.0, "fall"))))
+        edges[number] = found
+        if len(found) != 1:
+            faults.append(f"{name}: window {number}: {len(found)} edges")
+    if sorted(edges) != [1, 2]:
+        raise MeasureError(f"{name}: windows {sorted(edges)}, not 1 and 2")
+    return faults, edges
+
+
+def measure_ripple(plots):
+    """1 when every ripple run has one uv edge in each window and right levels elsewhere."""
+    runs = len(RIPPLE_RUNS)
+    if len(plots) != 2 * runs:
+        raise MeasureError(f"{len(plots)} records, not {2 * runs}")
+    problems = [problem for plot in plots for problem in node_problems(plot)]
+    problems += [problem for plot in plots[:runs] for problem in bias_problems(plot)]
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+
+    faults, counts, trips = [], [], {"falling_vstor": [], "rising_vstor": []}
+    for name, plot in zip(RIPPLE_RUNS, plots[:runs]):
+        run_faults, edges = ripple_run(name, plot)
+        faults += run_faults
+        counts += [len(found) for found in edges.values()]
+        for number, figure in ((1, "falling_vstor"), (2, "rising_vstor")):
+            if len(edges[number]):
+                trips[figure].append(value_at(plot["time"], plot["vstor"], edges[number][0]))
+    for fault in faults:
+        print(f"ripple fault: {fault}")
+
+    # give the edge VSTOR of every run only when every window has an edge
+    figures = {"works": 0 if faults else 1, "most_edges": max(counts)}
+    if all(len(values) == runs for values in trips.values()):
+        figures.update(trips)
+    return figures
+
+
 MEASURES = {
     "trip": (measure_trip, ["trip.raw", "trip_nodes.raw"]),
     "supply": (measure_supply, ["supply.raw", "supply_nodes.raw"]),
@@ -451,6 +511,7 @@ MEASURES = {
     "startup": (measure_startup, ["startup.raw", "startup_nodes.raw"]),
     "headroom": (measure_headroom, ["headroom.raw", "headroom_nodes.raw"]),
     "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
+    "ripple": (measure_ripple, ["ripple.raw", "ripple_nodes.raw"]),
 }
 
 
