@@ -82,6 +82,10 @@ XRcomp10 comp9 comp10 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp11 comp10 comp11 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp12 comp11 ref vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 
+* Kick capacitor, uv to ref
+* 5 by 5 um, a ref step well above the 16 mV of resistive hysteresis, decaying through Rcomp
+XCkick ref uv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * estimated wire loads, until the divider is drawn
 Ctap tap vss 10f
 Cref ref vss 10f
