@@ -17,7 +17,8 @@ vvstorripple vstor_source vstor_ramp pulse(0 0 0 100n 100n 49.9u 100u)
 vhalf half_supply 0 pwl(0 0 50u {vdd/2})
 
 * expected uv (0 low, 1 high, 0.5 one edge, 0.25 free) and measure windows
-vexpect mark_expect 0 pwl(0 0.25 0.5m 0.25 0.501m 0 1.1m 0 1.101m 0.5 5.1m 0.5 5.101m 1 5.2m 1 5.201m 0.5 9.4m 0.5)
+* uv is left free for 0.8 ms, past the 524 us power-up hold at ss, 0 C
+vexpect mark_expect 0 pwl(0 0.25 0.8m 0.25 0.801m 0 1.1m 0 1.101m 0.5 5.1m 0.5 5.101m 1 5.2m 1 5.201m 0.5 9.4m 0.5)
 vwindow mark_window 0 pwl(0 0 1.1m 0 1.101m 1 5.1m 1 5.101m 0 5.2m 0 5.201m 2 9.4m 2)
 
 .nodeset v(xdut.tap)=0.6 v(xdut.ref)=0.4 v(xdut.xdiv.hyst)=0.033

@@ -10,7 +10,14 @@ The resistive hysteresis reaches the comparator only through the tap. MH switche
 
 The kick capacitor steps `ref` up as `uv` rises and down as it falls. This is positive feedback that acts within about 1 us of the edge and then decays through Rcomp (12 units, about 10 MOhm), while the resistive hysteresis takes over at the tap. It has no DC path, so the static trips and the VDD current do not move.
 
-The capacitor was started at 4 by 4 um (about 30 fF) and set to 5 by 5 um. The step at `ref`, read as the change of `ref` from 0.3 us before to 1 us after the `uv` edge in the 10 kHz VDD ripple run at ff, 70 C, is 19.7 mV as `uv` rises and 21.5 mV as it falls, against 16 mV of resistive hysteresis at the tap.
+The capacitor was started at 4 by 4 um (about 30 fF) and set to 5 by 5 um. The step at `ref` is read in the 10 kHz VDD ripple run of the ripple bench, where no ripple edge falls near the `uv` edge, as the change of `ref` from 2 us before the edge to 2 us and 5 us after it.
+
+| Corner | `uv` rising, +2 us | `uv` rising, +5 us | `uv` falling, +2 us | `uv` falling, +5 us |
+|---|---|---|---|---|
+| ff, 70 C, 0.66 V | 28.7 mV | 20.8 mV | -29.4 mV | -20.6 mV |
+| ss, 0 C, 0.54 V | 16.3 mV | 17.2 mV | -33.2 mV | -25.7 mV |
+
+At ss, 0 C the output inverter is slow, and `uv` takes several microseconds to rise (0.13 V at 2 us before the crossing, 0.53 V at 5 us after), so the step on a rising `uv` only just exceeds the 16 mV of resistive hysteresis. A larger capacitor has not been tried.
 
 ## Runs
 
@@ -21,6 +28,11 @@ Every run below uses the extracted core with the divider on the schematic.
 | 20 mV p-p at 100 kHz on VDD, falling ramp | ff, 70 C, 0.66 V | none | 3 in the falling window and 3 in the rising window | ripple bench, first cut of its windows |
 | same, falling ramp only | ff, 70 C, 0.66 V | none | 3 within 7.5 us, at VSTOR 1.2086 V | scratch deck of the ripple bench, 100 kHz case only |
 | same, falling ramp only | ff, 70 C, 0.66 V | 4 by 4 um | 1, at VSTOR 1.2087 V | same scratch deck |
-| 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in every window | ripple bench |
+| 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in every window, falling at VSTOR 1.2094 and 1.2095 V, rising at 1.2580 and 1.2582 V | ripple bench |
+| 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ss, 0 C, 0.54 V | 5 by 5 um | 1 in every window, falling at VSTOR 1.1934 and 1.1929 V, rising at 1.2400 and 1.2410 V | ripple bench |
 
-With the capacitor, the trip bench at tt gives a falling trip of 1.2001 V and 48.4 mV of hysteresis, and the delay bench at ss, 0 C gives 42.7 us (41.9 us without it).
+The ss runs were made before `uv` was left free for 0.8 ms after power-up, and the level check flagged `uv` as not yet low at 0.5 ms, inside the power-up hold (524 us at ss). The 1 MHz runs and the VSTOR ripple runs have not completed at any corner, and the bench has not been run at tt with the capacitor.
+
+The ripple bench is slow. At ff, 70 C the 10 kHz and 100 kHz VDD runs took about 4.5 min of CPU together, and the 1 MHz VDD run was still going after more than 8 min of CPU, so the whole bench is far over 4 min of CPU at a corner.
+
+With the capacitor, the trip bench at tt gives a falling trip of 1.2001 V and 48.4 mV of hysteresis (1.2000 V and 48.6 mV without it), the delay bench at ss, 0 C gives 42.7 us (41.9 us without it), and the current bench at tt gives 31.1 to 78.4 nA of VDD current, the same as without it. The trip bench has not been run at ss or ff with the capacitor.
