@@ -29,10 +29,14 @@ Every run below uses the extracted core with the divider on the schematic.
 | same, falling ramp only | ff, 70 C, 0.66 V | none | 3 within 7.5 us, at VSTOR 1.2086 V | scratch deck of the ripple bench, 100 kHz case only |
 | same, falling ramp only | ff, 70 C, 0.66 V | 4 by 4 um | 1, at VSTOR 1.2087 V | same scratch deck |
 | 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in every window, falling at VSTOR 1.2094 and 1.2095 V, rising at 1.2580 and 1.2582 V | ripple bench |
+| 20 mV p-p at 1 MHz on VDD, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in each window, falling at VSTOR 1.2093 V, rising at 1.2582 V | ripple bench |
+| 30 mV p-p at 10 kHz on VSTOR, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in each window | ripple bench |
 | 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ss, 0 C, 0.54 V | 5 by 5 um | 1 in every window, falling at VSTOR 1.1934 and 1.1929 V, rising at 1.2400 and 1.2410 V | ripple bench |
 
-The ss runs were made before `uv` was left free for 0.8 ms after power-up, and the level check flagged `uv` as not yet low at 0.5 ms, inside the power-up hold (524 us at ss). The 1 MHz runs and the VSTOR ripple runs have not completed at any corner, and the bench has not been run at tt with the capacitor.
+The ss runs were made before `uv` was left free for 0.8 ms after power-up, and the level check flagged `uv` as not yet low at 0.5 ms, inside the power-up hold (524 us at ss). The 100 kHz and 1 MHz VSTOR ripple runs at ff and every run past 100 kHz VDD ripple at ss have not completed, and the bench has not been run at tt with the capacitor.
 
-The ripple bench is slow. At ff, 70 C the 10 kHz and 100 kHz VDD runs took about 4.5 min of CPU together, and the 1 MHz VDD run was still going after more than 8 min of CPU, so the whole bench is far over 4 min of CPU at a corner.
+The ripple bench is slow. At ff, 70 C the 10 kHz and 100 kHz VDD runs took about 4.5 min of CPU together, the four runs up to 10 kHz VSTOR ripple about 15 min, so the whole bench is far over 4 min of CPU at a corner.
+
+With ripple on VSTOR, the VSTOR read at a `uv` edge is the instantaneous value, which often falls on a ripple step (1.2349 V on the falling ramp at ff), so it is a rough figure there.
 
 With the capacitor, the trip bench at tt gives a falling trip of 1.2001 V and 48.4 mV of hysteresis (1.2000 V and 48.6 mV without it), the delay bench at ss, 0 C gives 42.7 us (41.9 us without it), and the current bench at tt gives 31.1 to 78.4 nA of VDD current, the same as without it. The trip bench has not been run at ss or ff with the capacitor.
