@@ -30,10 +30,10 @@ Every run below uses the extracted core with the divider on the schematic.
 | same, falling ramp only | ff, 70 C, 0.66 V | 4 by 4 um | 1, at VSTOR 1.2087 V | same scratch deck |
 | 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in every window, falling at VSTOR 1.2094 and 1.2095 V, rising at 1.2580 and 1.2582 V | ripple bench |
 | 20 mV p-p at 1 MHz on VDD, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in each window, falling at VSTOR 1.2093 V, rising at 1.2582 V | ripple bench |
-| 30 mV p-p at 10 kHz on VSTOR, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in each window | ripple bench |
+| 30 mV p-p at 10 kHz and 100 kHz on VSTOR, both ramps | ff, 70 C, 0.66 V | 5 by 5 um | 1 in each window | ripple bench |
 | 20 mV p-p at 10 kHz and 100 kHz on VDD, both ramps | ss, 0 C, 0.54 V | 5 by 5 um | 1 in every window, falling at VSTOR 1.1934 and 1.1929 V, rising at 1.2400 and 1.2410 V | ripple bench |
 
-The ss runs were made before `uv` was left free for 0.8 ms after power-up, and the level check flagged `uv` as not yet low at 0.5 ms, inside the power-up hold (524 us at ss). The 100 kHz and 1 MHz VSTOR ripple runs at ff and every run past 100 kHz VDD ripple at ss have not completed, and the bench has not been run at tt with the capacitor.
+The ss runs were made before `uv` was left free for 0.8 ms after power-up, and the level check flagged `uv` as not yet low at 0.5 ms, inside the power-up hold (524 us at ss). The 1 MHz VSTOR ripple run at ff and every run past 100 kHz VDD ripple at ss have not completed, and the bench has not been run at tt with the capacitor.
 
 The ripple bench is slow. At ff, 70 C the 10 kHz and 100 kHz VDD runs took about 4.5 min of CPU together, the four runs up to 10 kHz VSTOR ripple about 15 min, so the whole bench is far over 4 min of CPU at a corner.
 
