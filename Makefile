@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot blocks crossings datasheet-plots delay-sweep model-cards clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot ripple blocks crossings datasheet-plots delay-sweep model-cards clean
 
 all: check
 
@@ -77,6 +77,11 @@ crossings: $(STAMP)
 # datasheet table and plots from the last sign-off run, as SIGNOFF_RUN=folder
 datasheet-plots: $(STAMP)
 	$(VENV)/bin/python doc/plot_datasheet.py $(SIGNOFF_RUN)
+
+# supply ripple bench at the three corners, extracted core and divider, outside CI
+ripple: $(STAMP) layout
+	mkdir -p build/signoff
+	signoff sim benches/ripple.toml ripple --corner $(TABLE_CORNERS) --out build/signoff/ripple -j 3 | tee build/signoff/ripple.log
 
 # model over ramp rates with transistor anchors, extracted core, outside CI; the table keeps every failure
 delay-sweep: $(STAMP) layout

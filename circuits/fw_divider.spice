@@ -82,7 +82,8 @@ XRcomp10 comp9 comp10 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp11 comp10 comp11 vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 XRcomp12 comp11 ref vss sky130_fd_pr__res_xhigh_po_0p35 l=113
 
-* Kick capacitor
-XCkick ref uv sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Kick capacitor, uv to ref
+* 5 by 5 um, a ref step well above the 16 mV of resistive hysteresis, decaying through Rcomp
+XCkick ref uv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends fw_divider

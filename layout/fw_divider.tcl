@@ -3,8 +3,8 @@
 # resistor unit and kick capacitor, in um
 set unit(w) 0.35
 set unit(l) 113
-set kick(w) 4
-set kick(l) 4
+set kick(w) 5
+set kick(l) 5
 
 # row left to right, as group and unit count, with the dummies at each end on vss
 set dummies 2
