@@ -1,6 +1,6 @@
 # frost-warden
 
-frost-warden is a nanopower under-voltage monitor for the storage rail VSTOR of an energy-harvesting power-management chip, on SKY130 at transistor level. It asserts `uv` when VSTOR falls below 1.20 V and releases it about 48 mV higher. It runs from the always-on 0.6 V domain (0.54 to 0.66 V, 0 to 70 C) and draws about 31 nA from VDD while VSTOR is high.
+frost-warden is a nanopower under-voltage monitor for the storage rail VSTOR of an energy-harvesting power-management chip, on SKY130 at transistor level. It asserts `uv` when VSTOR falls below 1.20 V and releases it about 48 mV higher. It runs from the always-on 0.6 V domain (0.54 to 0.66 V, 0 to 70 C) and draws about 31 nA from VDD while VSTOR is high. It is delivered as a hard macro, `frost_warden`, of 86.9 um by 340.9 um (29,642 um2) with its GDS and LEF built from the layout scripts.
 
 A resistive divider makes a one-third tap of VSTOR, and a comparator compares the tap with a 0.4 V reference. The comparator input is a bulk-driven, non-tailed PMOS pair whose NMOS loads carry a cross-coupled pair with a positive-feedback factor alpha of 0.73. This raises the stage transconductance to the body transconductance over (1 - alpha) and makes the pair behave differentially without a tail device. When `uv` rises, a low-threshold NMOS shorts the bottom unit of the divider, which lowers the tap ratio and sets the hysteresis.
 
@@ -18,7 +18,7 @@ The two pair sources meet at one node, which is fed from `vdd` through one serie
  ibias <- 5 nA ------------------------------------> ibias+  (M0 gate and drain)
 ```
 
-The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt).
+The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt). A 5 um by 5 um MIM kick capacitor in `fw_divider` joins `uv` to `ref`. It steps `ref` by about 20 mV within 2 us of a `uv` edge, so the hysteresis reaches the comparator before the tap has moved, and it decays through Rcomp while MH takes over. It has no DC path, so the static trips and the currents do not depend on it.
 
 ## Ports
 
@@ -39,7 +39,7 @@ The hold works down to VDD 0.54 V. At VDD 0.5 V, ss and 0 C, `uv` lags a power-u
 
 ## Results
 
-Every figure below comes from `signoff run signoff/frost_warden.toml` on the circuits, benches and layout of the commit that carries this table, with the extracted core (`fw_core`, C only) with the divider and MH on the schematic, unless the row says otherwise. The sign-off tool reports such whole-monitor rows as met on the schematic, because the divider is still a schematic. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors and capacitors, and ff 70 C 0.66 V with low ones.
+Every figure below comes from `signoff run signoff/frost_warden.toml` on the circuits, benches and layout of the commit that carries this table, with the extracted core (`fw_core`) and the extracted divider (`fw_divider`, with MH and the kick capacitor), both with capacitance only, unless the row says otherwise. Corners are tt 27 C 0.60 V, ss 0 C 0.54 V with high resistors and capacitors, and ff 70 C 0.66 V with low ones.
 
 | Row | Limit | tt | Worst | Worst corner | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/frost_warden.toml` on the cir
 | Offset sigma, stretch | at most 2 mV | 2.98 mV | 2.98 mV | tt | missed (stretch) | extracted core |
 | Delay on a 1 V/ms ramp | at most 50 us | 36.5 us | 41.9 us | ss | met | extracted core |
 | VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 31.1 to 78.4 nA | 78.4 nA | tt, VSTOR 0 V | met | extracted core |
-| Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met | schematic divider |
+| Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met | extracted divider |
 | Function, typical and every corner | works = 1 | 1 | 1 | all | met | extracted core |
 | Function at VDD 0.5 V, stretch | works = 1 | 1 | 0 | ss | missed (stretch) | extracted core |
 | Function under mismatch, 30 samples a corner (own row) | works = 1 | 1 | 1 | all 90 samples | met | extracted core |
@@ -66,6 +66,12 @@ The same run plants two circuit faults on a copy, each in the schematic and the 
 
 `signoff run signoff/fw_core.toml` judges the drawn core alone: DRC clean in KLayout and Magic, LVS matched with every body terminal, 17,262 um2, and alpha 0.734 at tt, 0.720 at ss and 0.733 at ff on the extracted core. Its planted fault (an M1 well merged with an M2 well) fails LVS.
 
+`signoff run signoff/fw_divider.toml` judges the drawn divider alone: DRC clean in KLayout and Magic, LVS matched (66 units, 4 dummies, MH and the kick capacitor), 7,969 um2, and tap ratios within 0.032% of 1/3 with `uv` low and 0.098% of 17/53 with `uv` high at every corner on the extracted divider. Its planted fault (the tap drawn one unit off) fails LVS.
+
+`signoff run signoff/frost_warden_macro.toml` judges the whole macro: DRC clean in KLayout and Magic, LVS matched with every body terminal, the LEF check passed, 29,642 um2, and the function bench works at every corner on the whole flat extraction.
+
+The ripple bench (`make ripple`, outside CI) puts 20 mV p-p of square ripple on VDD and 30 mV p-p on VSTOR, each at 10 kHz, 100 kHz and 1 MHz, on 10 V/s ramps in both directions, and counts `uv` edges against half the DC supply. Without the kick capacitor it gave three edges within 7.5 us at ff with 100 kHz on VDD. With it, every run that finished gave one edge per crossing (five runs at ff, two at ss, extracted core with the divider on the schematic). The bench takes about 30 min of CPU a corner and has not run whole at any corner, so its row is open in `signoff/pending`.
+
 The figures below come from runs outside CI and gate nothing.
 
 | Run | Figure | Netlist |
@@ -79,7 +85,7 @@ The figures below come from runs outside CI and gate nothing.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the divider current is simulated without it. Counted by hand from the kit's coefficients, the worst divider current is 53.2 nA (low resistors, 70 C, `uv` high), which is still under the 60 nA limit.
 
-![Drawn comparator core](doc/fw_core_layout.png)
+![The frost_warden macro, divider below and core above](doc/frost_warden_layout.png)
 
 ## Running it
 
@@ -91,14 +97,14 @@ Run the tests of the measurement code:
 make check
 ```
 
-Draw the core and run the monitor (the function and trip benches at the typical corner, on the extracted core):
+Draw the core, the divider and the macro, and run the monitor (the function and trip benches at the typical corner, on the extracted leaves):
 
 ```
 make layout
 make demo
 ```
 
-The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout picture, `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run), `make model-cards` copies the model cards fitted in that run into `model/cards/`, and `make delay-sweep` runs the model over ramp rates from 1 V/s to 10 V/ms at the three corners with transistor anchors and writes `doc/data/delay_sweep.csv` and `doc/delay_sweep.png`, failures included.
+The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout pictures, `make ripple` runs the ripple bench at the three corners, `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run), `make model-cards` copies the model cards fitted in that run into `model/cards/`, and `make delay-sweep` runs the model over ramp rates from 1 V/s to 10 V/ms at the three corners with transistor anchors and writes `doc/data/delay_sweep.csv` and `doc/delay_sweep.png`, failures included.
 
 ## Benches
 
@@ -116,6 +122,8 @@ Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through r
 | function_pnp | the function bench with the kit's vertical PNP at each input source | works |
 | startup | seven power-up, dropout and slow-ramp runs, each from a discharged circuit | works, startup_time (us) |
 | headroom | fw_core alone at its trip point, reached by a 5 V/s ramp on the tap | vb, headroom, limiter_drop (V) |
+| divider_ratio | fw_divider alone, VSTOR at 1.8 V with `uv` low and then high | tap_ratio_low, tap_ratio_high, tap_error_low, tap_error_high (%) |
+| ripple | six runs of square ripple on VDD or VSTOR at 10 kHz, 100 kHz and 1 MHz, each on a 10 V/s falling and rising ramp (outside CI) | works, most_edges, falling_vstor, rising_vstor (V) |
 | model | a command bench: block runs of the divider and the core, the model fit, OpenVAF, and the model and the transistors on one 10 V/s falling ramp | trip_error (mV), model_trip (V), the fitted parameters |
 
 The alpha and headroom benches read inner nets through `let` vectors, because the extracted core spells them differently from the schematic. The model bench (`benches/model_bench.py` with its decks in `benches/model/`) reads the simulated netlists that the sign-off tool hands it, brings `pre` of `fw_core` out as a port in a copy of the core, and fits the model with `model/fit.py`.
@@ -127,11 +135,11 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 | circuits/ | one hand-written subcircuit a file, with fw_core and the top frost_warden |
 | benches/ | ngspice decks, their shared frames, the measurement code, the bench list that both monitor configurations include, and the block decks in benches/blocks/ |
 | model/ | the Verilog-A model, its parameter fit, and the cards fitted at the three corners |
-| layout/ | the Magic script that draws fw_core, and the script of its picture |
-| signoff/ | the locked limits, the two configurations and the list of open items |
+| layout/ | the Magic scripts that draw fw_core, fw_divider and the top cell frost_warden, and the script of their pictures |
+| signoff/ | the locked limits, the four configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and their script, the design review table, the design notes and the layout picture |
 
 ## Status
 
-The whole monitor works on transistors at every corner and under mismatch, with its comparator core drawn and extracted, and every locked row is measured and met, the model's included. Both configurations end in SIGNOFF PASS. Two stretch rows are missed (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss), and `signoff/pending` lists them. The datasheet is `doc/datasheet.md`. The divider and MH are still simulated from the schematic.
+The whole monitor works on transistors at every corner and under mismatch, with every block drawn and extracted, and every locked row is measured and met, the model's included. The macro has its GDS and LEF and passes DRC, LVS and the LEF check whole. All four configurations end in SIGNOFF PASS. `signoff/pending` lists what is still open: the two stretch rows (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss), the ripple row, which is not in the sign-off yet because its bench is too slow for CI, and the over-voltage channel, the VSTOR-domain output and the deglitch timer, which are not built. The datasheet is `doc/datasheet.md`.

@@ -29,7 +29,7 @@ The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt).
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners of the specification: tt at 27 C and 0.60 V, ss at 0 C and 0.54 V with high resistors and capacitors, and ff at 70 C and 0.66 V with low ones. Typ is the tt figure. Every bench drives VSTOR through 1 kOhm, `vref` through 100 kOhm and `ibias` from an nfet_01v8 mirror, and loads `uv` with 20 fF. "Sign-off run" is `signoff run signoff/frost_warden.toml`, which simulates the extracted comparator core (`fw_core`, capacitance only) with the divider and MH on the schematic.
+Min and max are taken over the three corners of the specification: tt at 27 C and 0.60 V, ss at 0 C and 0.54 V with high resistors and capacitors, and ff at 70 C and 0.66 V with low ones. Typ is the tt figure. Every bench drives VSTOR through 1 kOhm, `vref` through 100 kOhm and `ibias` from an nfet_01v8 mirror, and loads `uv` with 20 fF. "Sign-off run" is `signoff run signoff/frost_warden.toml`, which simulates the extracted comparator core (`fw_core`) and the extracted divider (`fw_divider`, with MH and the kick capacitor), both with capacitance only.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run and netlist |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Min and max are taken over the three corners of the specification: tt at 27 C an
 | Delay | VSTOR falling at 100 V/s from 1.8 V | 48.1 | 56.9 | 63.3 | us | | `make delay-sweep`, extracted core |
 | VDD current | VSTOR 1.8 V | 27.7 | 31.1 | 49.1 | nA | | sign-off run, extracted core |
 | VDD current | largest of VSTOR 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V | 76.1 | 78.4 | 84.6 | nA | at most 120 at tt | sign-off run, extracted core |
-| Divider current | VSTOR 1.8 V, `uv` low | 34.8 | 40.0 | 47.1 | nA | at most 60 | sign-off run, divider on the schematic |
+| Divider current | VSTOR 1.8 V, `uv` low | 34.8 | 40.0 | 47.1 | nA | at most 60 | sign-off run, extracted divider |
 | Power-up hold | VSTOR 1.8 V, VDD passing 0.5 V to `uv` falling | 11.0 | 325 | 540 | us | | sign-off run, extracted core |
 | `ibias` pin voltage | 5 nA, monitor at its trip | 0.148 | 0.354 | 0.589 | V | at least 0.1 | sign-off run (headroom bench), extracted core |
 | `vref` pin current, out of the pin | VSTOR held from 1.8 to 0 V | -3.8 | 4.5 | 587 | pA | | sign-off run (current bench records), extracted core |
@@ -102,6 +102,12 @@ The untrimmed offset at the comparator input has a sigma of 2.98 mV over 30 fixe
 ![Input offset samples at tt](offset_samples.png)
 
 The plot shows the 30 offset samples of the offset bench at tt, from the sign-off run on the extracted core, where `fw_core` is driven alone with each input through 12 divider units. In the function bench under mismatch (30 samples a corner, 1 V/ms ramp, sign-off run, extracted core), the VSTOR at which `uv` rises spreads with a sigma of 7.9 mV at tt, 9.0 mV at ss and 8.4 mV at ff. The stretch target of 2 mV is missed.
+
+## Supply ripple
+
+A 5 um by 5 um MIM capacitor from `uv` to `ref` inside the divider steps `ref` up as `uv` rises and down as it falls. The comparator therefore sees its hysteresis within a few microseconds of an edge, long before the resistive hysteresis has reached the tap through its 10 MOhm. In the 10 kHz VDD ripple run, `ref` moves by 28.7 mV 2 us after a rising `uv` edge at ff and by 16.3 mV at ss, where `uv` itself rises over several microseconds (ripple bench, extracted core with the divider on the schematic). The step decays through Rcomp as MH takes over.
+
+Without this capacitor, 20 mV p-p of square ripple at 100 kHz on VDD gave three `uv` edges within 7.5 us at ff as VSTOR fell through the trip at 10 V/s. With it, `uv` makes one edge per crossing in every ripple run that has finished: 20 mV p-p on VDD at 10 kHz, 100 kHz and 1 MHz and 30 mV p-p on VSTOR at 10 kHz and 100 kHz at ff, and 20 mV p-p on VDD at 10 kHz and 100 kHz at ss (ripple bench, extracted core with the divider on the schematic). The 1 MHz VSTOR case and the tt corner have not been run, so the ripple behaviour is not guaranteed yet. The design note "Supply ripple" gives the runs.
 
 ## Start-up and power-up
 
@@ -165,7 +171,7 @@ pre_osdi build/frost_warden.osdi
 nmonitor vstor vdd vss vref ibias uv fw_model
 ```
 
-The cards in `model/cards/` hold every parameter as fitted at the three corners by the model bench of the sign-off run (`make model-cards`). The model bench simulates the blocks of the extracted core and the schematic divider at the corner that it runs: the divider in both `uv` states and its response into the core's `tap` capacitance, the core with `pre` held for the gain-stage threshold, Gm, offset and output resistance, the core on a falling tap ramp for the pole, and the whole monitor on a 10 V/s ramp for the hold time and its falling trip. It then compiles the model in its own run folder and runs it on the same ramp.
+The cards in `model/cards/` hold every parameter as fitted at the three corners by the model bench of the sign-off run (`make model-cards`). The model bench simulates the blocks of the extracted core and the extracted divider at the corner that it runs: the divider in both `uv` states and its response into the core's `tap` capacitance, the core with `pre` held for the gain-stage threshold, Gm, offset and output resistance, the core on a falling tap ramp for the pole, and the whole monitor on a 10 V/s ramp for the hold time and its falling trip. It then compiles the model in its own run folder and runs it on the same ramp.
 
 | Parameter | Meaning | tt | ss | ff |
 |---|---|---|---|---|
@@ -184,6 +190,21 @@ The model's falling trip on the 10 V/s ramp lies within 0.89 mV of the transisto
 
 ## Layout
 
-The comparator core `fw_core` is drawn from a Magic script with the kit's device generators and covers 17,262 um2. The signoff run of `fw_core.toml` finds it DRC clean in KLayout and Magic and LVS matched with every body terminal, and gives alpha 0.734 at tt, 0.720 at ss and 0.733 at ff on the extracted core. The divider and MH are not drawn yet and are simulated from the schematic.
+The monitor is one hard macro, `frost_warden`, of 86.9 um by 340.9 um (29,642 um2). The divider sits at the bottom and the comparator core above it, and five short wires join `tap`, `ref`, `uv`, `vref` and `vss` across the channel between them. Every pin is on metal4 at the cell edge. `make layout` writes the GDS and the LEF abstract (`lef write -hide`) under build/.
 
-![Drawn comparator core](fw_core_layout.png)
+| Pin | Edge | Layer |
+|---|---|---|
+| vstor | bottom left | metal4 |
+| vref | left | metal4 |
+| vdd | right | metal4 |
+| vss | right | metal4 |
+| ibias | right | metal4 |
+| uv | right | metal4 |
+
+The signoff run of `frost_warden_macro.toml` finds the whole macro DRC clean in KLayout and Magic, LVS matched with every body terminal, and its LEF consistent, and the function bench works at every corner on the whole flat extraction.
+
+The comparator core `fw_core` covers 17,262 um2. The signoff run of `fw_core.toml` finds it DRC clean and LVS matched, and gives alpha 0.734 at tt, 0.720 at ss and 0.733 at ff on the extracted core.
+
+The divider `fw_divider` covers 7,969 um2. Its 66 units and 4 dummies lie in one row inside one guard ring, as a one-dimensional common centroid (Rcomp 6, Rtop 18, Rmid and Rbot 18, Rtop 18, Rcomp 6). MH sits above the row beside `hyst`, and the kick capacitor above the right end. The signoff run of `fw_divider.toml` finds it DRC clean and LVS matched, with the tap ratio within 0.032% of 1/3 with `uv` low and within 0.098% of 17/53 with `uv` high at every corner on the extracted divider.
+
+![The frost_warden macro, divider below and core above](frost_warden_layout.png)

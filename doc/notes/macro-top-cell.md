@@ -16,4 +16,4 @@ Both cells are now placed by their origins (`getcell CELL child 0 0 parent X Y`)
 
 ## Runs
 
-`signoff run signoff/frost_warden_macro.toml`, whole flat extraction, tt 27 C 0.60 V, ss 0 C 0.54 V and ff 70 C 0.66 V: DRC (KLayout and Magic), LVS, LEF and the function row pass. The macro measures 86.95 um by 339.93 um (29,555 um2).
+`signoff run signoff/frost_warden_macro.toml`, whole flat extraction, tt 27 C 0.60 V, ss 0 C 0.54 V and ff 70 C 0.66 V: DRC (KLayout and Magic), LVS, LEF and the function row pass. The macro measured 86.95 um by 339.93 um (29,555 um2) with a 4 by 4 um kick capacitor, and measures 86.95 um by 340.93 um (29,642 um2) with the present 5 by 5 um one.
