@@ -62,18 +62,22 @@ def trip_vectors(falling=1.2, rising=1.25):
     return step_record(time, vstor, [(fall_time, 1), (rise_time, 0)], expect, window)
 
 
+def printed_figures(output):
+    figures = {}
+    for line in output.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return figures
+
+
 def run_bench(tmp_path, bench, vectors_list, capsys):
     measure_files = measure.MEASURES[bench][1]
     for name, vectors in zip(measure_files, vectors_list):
         write_raw(tmp_path / name, vectors)
     code = measure.main([bench, "--dir", str(tmp_path)])
     output = capsys.readouterr().out
-    figures = {}
-    for line in output.split("\n"):
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return code, figures, output
+    return code, printed_figures(output), output
 
 
 def nodes_of(vectors):
@@ -587,12 +591,7 @@ def run_ripple(tmp_path, capsys, runs):
         write_raw(tmp_path / "ripple_nodes.raw", nodes_of(vectors))
     code = measure.main(["ripple", "--dir", str(tmp_path)])
     output = capsys.readouterr().out
-    figures = {}
-    for line in output.split("\n"):
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return code, figures, output
+    return code, printed_figures(output), output
 
 
 def test_ripple_one_edge_works(tmp_path, capsys):
