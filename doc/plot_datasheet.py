@@ -20,7 +20,7 @@ CORNER_LABELS = {"tt_27C_0v60": "tt 27 C 0.60 V", "ss_0C_0v54": "ss 0 C 0.54 V",
 TYPICAL = CORNERS[0]
 OFFSET_SAMPLES = 30
 CURRENT_STATES = 6
-NETLIST = "extracted core, divider on the schematic"
+NETLIST = "extracted core and divider"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 

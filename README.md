@@ -33,7 +33,7 @@ The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt). A
 
 ## Start-up
 
-At power-up the preamplifier takes tens of microseconds to settle, and until it has, the gain stage would report a good rail whatever VSTOR is. The power-up hold `fw_hold` therefore keeps `uv` high from the moment VDD passes 0.5 V. A `vb`-biased PMOS charges a 0.5 pF MIM capacitor, and while it is low a clamp holds the gain-stage output low and a PMOS pulls `uv` up. With VSTOR at 1.8 V, `uv` falls 325 us after VDD passes 0.5 V at tt, 540 us at ss, 0 C, 0.54 V and 11 us at ff, 70 C, 0.66 V (startup bench, extracted core). Every bench therefore holds its stimulus 1 ms after power-up. When VDD falls below the timer, a PMOS from the timer to `vdd` discharges it, so a dropout re-arms the hold. The startup bench checks a 1 us power-up at VSTOR 1.15 V and at 0 V, a 50 us dropout, power-ups 0.1 ms and 0.4 ms after VDD went off, and a 10 ms VDD ramp at VSTOR 1.35 V, at which `uv` must end low.
+At power-up the preamplifier takes tens of microseconds to settle, and until it has, the gain stage would report a good rail whatever VSTOR is. The power-up hold `fw_hold` therefore keeps `uv` high from the moment VDD passes 0.5 V. A `vb`-biased PMOS charges a 0.5 pF MIM capacitor, and while it is low a clamp holds the gain-stage output low and a PMOS pulls `uv` up. With VSTOR at 1.8 V, `uv` falls 326 us after VDD passes 0.5 V at tt, 540 us at ss, 0 C, 0.54 V and 11 us at ff, 70 C, 0.66 V (startup bench, extracted core and divider). Every bench therefore holds its stimulus 1 ms after power-up. When VDD falls below the timer, a PMOS from the timer to `vdd` discharges it, so a dropout re-arms the hold. The startup bench checks a 1 us power-up at VSTOR 1.15 V and at 0 V, a 50 us dropout, power-ups 0.1 ms and 0.4 ms after VDD went off, and a 10 ms VDD ramp at VSTOR 1.35 V, at which `uv` must end low.
 
 The hold works down to VDD 0.54 V. At VDD 0.5 V, ss and 0 C, `uv` lags a power-up 0.1 ms after VDD went off by about 5 us on the extracted core, which is why the stretch row at VDD 0.5 V is missed there.
 
@@ -43,26 +43,27 @@ Every figure below comes from `signoff run signoff/frost_warden.toml` on the cir
 
 | Row | Limit | tt | Worst | Worst corner | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Falling trip | 1.17 to 1.23 V | 1.2000 V | 1.1927 V, 1.2093 V | ss, ff | met | extracted core |
-| Hysteresis | 30 to 60 mV | 48.6 mV | 48.0 mV, 48.8 mV | ss, ff | met | extracted core |
-| Trip shift across VDD 0.54 to 0.66 V | at most 6 mV | 2.59 mV | 4.09 mV | ss | met | extracted core |
-| Offset sigma, 30 samples at tt | at most 4 mV | 2.98 mV | 2.98 mV | tt | met | extracted core |
-| Offset sigma, stretch | at most 2 mV | 2.98 mV | 2.98 mV | tt | missed (stretch) | extracted core |
-| Delay on a 1 V/ms ramp | at most 50 us | 36.5 us | 41.9 us | ss | met | extracted core |
-| VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 31.1 to 78.4 nA | 78.4 nA | tt, VSTOR 0 V | met | extracted core |
+| Falling trip | 1.17 to 1.23 V | 1.2001 V | 1.1928 V, 1.2093 V | ss, ff | met | extracted core and divider |
+| Hysteresis | 30 to 60 mV | 48.4 mV | 47.8 mV, 48.7 mV | ss, ff | met | extracted core and divider |
+| Trip shift across VDD 0.54 to 0.66 V | at most 6 mV | 2.50 mV | 4.10 mV | ss | met | extracted core and divider |
+| Offset sigma, 30 samples at tt | at most 4 mV | 2.98 mV | 2.98 mV | tt | met | extracted core and divider |
+| Offset sigma, stretch | at most 2 mV | 2.98 mV | 2.98 mV | tt | missed (stretch) | extracted core and divider |
+| Delay on a 1 V/ms ramp | at most 50 us | 36.6 us | 42.9 us | ss | met | extracted core and divider |
+| VDD current at VSTOR 1.8, 1.30, 1.15, 0.8, 0.4, 0 V | at most 120 nA at tt | 31.1 to 78.4 nA | 78.4 nA | tt, VSTOR 0 V | met | extracted core and divider |
 | Divider current at VSTOR 1.8 V | at most 60 nA | 40.0 nA | 47.1 nA | ff | met | extracted divider |
-| Function, typical and every corner | works = 1 | 1 | 1 | all | met | extracted core |
-| Function at VDD 0.5 V, stretch | works = 1 | 1 | 0 | ss | missed (stretch) | extracted core |
-| Function under mismatch, 30 samples a corner (own row) | works = 1 | 1 | 1 | all 90 samples | met | extracted core |
-| Function with the input PNPs (own row) | works = 1 | 1 | 1 | all | met | extracted core |
-| Start-up (own row) | works = 1 | 1 | 1 | all | met | extracted core |
-| Headroom at the trip (own row) | at least 0.1 V | 0.225 V | 0.124 V | ss, M1 halves | met | extracted core |
-| Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.734 | tt | met | extracted core |
-| Alpha under mismatch, 30 samples a corner | below 0.9 | 0.747 | 0.747 | tt, sample 4 | met | extracted core |
-| Model against transistors, falling trip | at most 5 mV | 0.71 mV | 0.89 mV | ss | met | model and extracted core |
-| Model falling trip (own row) | 1.17 to 1.23 V | 1.2007 V | 1.1936 V, 1.2097 V | ss, ff | met | model |
+| Function, typical and every corner | works = 1 | 1 | 1 | all | met | extracted core and divider |
+| Function at VDD 0.5 V, stretch | works = 1 | 1 | 0 | ss | missed (stretch) | extracted core and divider |
+| Function under mismatch, 30 samples a corner (own row) | works = 1 | 1 | 1 | all 90 samples | met | extracted core and divider |
+| Function with the input PNPs (own row) | works = 1 | 1 | 1 | all | met | extracted core and divider |
+| Start-up (own row) | works = 1 | 1 | 1 | all | met | extracted core and divider |
+| Headroom at the trip (own row) | at least 0.1 V | 0.225 V | 0.124 V | ss, M1 halves | met | extracted core and divider |
+| Alpha | at most 0.8 at tt, below 0.9 | 0.734 | 0.734 | tt | met | extracted core and divider |
+| Alpha under mismatch, 30 samples a corner | below 0.9 | 0.747 | 0.747 | tt, sample 4 | met | extracted core and divider |
+| Model against transistors, falling trip | at most 5 mV | 0.61 mV | 0.80 mV | ss | met | model and extracted core and divider |
+| Model falling trip (own row) | 1.17 to 1.23 V | 1.2007 V | 1.1936 V, 1.2097 V | ss, ff | met | model, fitted on the extracted core and divider |
+| Ripple, one `uv` edge per crossing (own row) | works = 1 | not run | 1 in the 7 runs that finished | ff, ss | open, not in the sign-off | extracted core, schematic divider |
 
-The same run plants two circuit faults on a copy, each in the schematic and the layout, and both are caught. The cross-coupled pair M7 and M8 drawn 21 um wide instead of 18 um fails the alpha row at tt. The output mirror device M10 drawn 30 um wide instead of 20 um gives the comparator a systematic offset (9.0 mV at tt, 12.7 mV at ff), which the fit carries into the model, whose falling trip then reads 1.2377 V at ff and fails its own row.
+The same run plants two circuit faults on a copy, each in the schematic and the layout, and both are caught. The cross-coupled pair M7 and M8 drawn 21 um wide instead of 18 um fails the alpha row at tt. The output mirror device M10 drawn 30 um wide instead of 20 um gives the comparator a systematic offset (9.0 mV at tt, 12.7 mV at ff, fitted from the faulty copy), which the fit carries into the model, whose falling trip then reads 1.2377 V at ff and fails its own row.
 
 `signoff run signoff/fw_core.toml` judges the drawn core alone: DRC clean in KLayout and Magic, LVS matched with every body terminal, 17,262 um2, and alpha 0.734 at tt, 0.720 at ss and 0.733 at ff on the extracted core. Its planted fault (an M1 well merged with an M2 well) fails LVS.
 

@@ -33,27 +33,27 @@ Min and max are taken over the three corners of the specification: tt at 27 C an
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run and netlist |
 |---|---|---|---|---|---|---|---|
-| Falling trip | VSTOR falling at 10 V/s, untrimmed, no mismatch | 1.1927 | 1.2000 | 1.2093 | V | 1.17 to 1.23 | sign-off run, extracted core |
-| Rising trip | VSTOR rising at 10 V/s | 1.2407 | 1.2486 | 1.2581 | V | | sign-off run, extracted core |
-| Hysteresis | rising less falling trip | 48.0 | 48.6 | 48.8 | mV | 30 to 60 | sign-off run, extracted core |
-| Trip shift across VDD | VDD 0.54 and 0.66 V at each corner | 1.62 | 2.59 | 4.09 | mV | at most 6 | sign-off run, extracted core |
-| Offset sigma at the comparator input | 30 samples at tt | | 2.98 | | mV | at most 4 | sign-off run, extracted core |
+| Falling trip | VSTOR falling at 10 V/s, untrimmed, no mismatch | 1.1928 | 1.2001 | 1.2093 | V | 1.17 to 1.23 | sign-off run, extracted core and divider |
+| Rising trip | VSTOR rising at 10 V/s | 1.2406 | 1.2485 | 1.2580 | V | | sign-off run, extracted core and divider |
+| Hysteresis | rising less falling trip | 47.8 | 48.4 | 48.7 | mV | 30 to 60 | sign-off run, extracted core and divider |
+| Trip shift across VDD | VDD 0.54 and 0.66 V at each corner | 1.59 | 2.50 | 4.10 | mV | at most 6 | sign-off run, extracted core and divider |
+| Offset sigma at the comparator input | 30 samples at tt | | 2.98 | | mV | at most 4 | sign-off run, extracted core and divider |
 | Offset sigma at the comparator input | 30 samples each at ss and ff | 2.85 | | 3.13 | mV | | `make offset-corners`, extracted core |
-| Delay | VSTOR falling at 1 V/ms, static trip to `uv` at half VDD | 31.8 | 36.5 | 41.9 | us | at most 50 | sign-off run, extracted core |
+| Delay | VSTOR falling at 1 V/ms, static trip to `uv` at half VDD | 31.8 | 36.6 | 42.9 | us | at most 50 | sign-off run, extracted core and divider |
 | Delay | VSTOR falling at 10 V/ms from 1.8 V | 26.2 | 34.6 | 39.2 | us | | `make delay-sweep`, extracted core |
 | Delay | VSTOR falling at 100 V/s from 1.8 V | 48.1 | 56.9 | 63.3 | us | | `make delay-sweep`, extracted core |
-| VDD current | VSTOR 1.8 V | 27.7 | 31.1 | 49.1 | nA | | sign-off run, extracted core |
-| VDD current | largest of VSTOR 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V | 76.1 | 78.4 | 84.6 | nA | at most 120 at tt | sign-off run, extracted core |
+| VDD current | VSTOR 1.8 V | 27.7 | 31.1 | 49.1 | nA | | sign-off run, extracted core and divider |
+| VDD current | largest of VSTOR 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V | 76.1 | 78.4 | 84.6 | nA | at most 120 at tt | sign-off run, extracted core and divider |
 | Divider current | VSTOR 1.8 V, `uv` low | 34.8 | 40.0 | 47.1 | nA | at most 60 | sign-off run, extracted divider |
-| Power-up hold | VSTOR 1.8 V, VDD passing 0.5 V to `uv` falling | 11.0 | 325 | 540 | us | | sign-off run, extracted core |
-| `ibias` pin voltage | 5 nA, monitor at its trip | 0.148 | 0.354 | 0.589 | V | at least 0.1 | sign-off run (headroom bench), extracted core |
+| Power-up hold | VSTOR 1.8 V, VDD passing 0.5 V to `uv` falling | 11.2 | 326 | 540 | us | | sign-off run, extracted core |
+| `ibias` pin voltage | 5 nA, monitor at its trip | 0.148 | 0.354 | 0.589 | V | at least 0.1 | sign-off run (headroom bench), extracted core and divider |
 | `vref` pin current, out of the pin | VSTOR held from 1.8 to 0 V | -3.8 | 4.5 | 587 | pA | | sign-off run (current bench records), extracted core |
 | `vref` pin capacitance | 1 kHz, VSTOR 1.8 V | 1.90 | 1.92 | 1.92 | pF | | `vref_load` block deck, schematic |
-| Alpha | comparator core at balance | 0.720 | 0.734 | 0.734 | | at most 0.8 at tt, below 0.9 | sign-off run, extracted core |
-| Least saturated drain-source voltage | monitor at its trip | 0.124 | 0.225 | 0.225 | V | at least 0.1 | sign-off run (headroom bench), extracted core |
+| Alpha | comparator core at balance | 0.720 | 0.734 | 0.734 | | at most 0.8 at tt, below 0.9 | sign-off run, extracted core and divider |
+| Least saturated drain-source voltage | monitor at its trip | 0.124 | 0.225 | 0.225 | V | at least 0.1 | sign-off run (headroom bench), extracted core and divider |
 | Input-PNP collector current, tap side | VSTOR 0 V, estimate | 0.044 | 1.53 | 14.6 | nA | | `pnp` block deck, schematic |
-| Model falling trip | 10 V/s, model fitted at the corner | 1.1936 | 1.2007 | 1.2097 | V | 1.17 to 1.23 | sign-off run, model |
-| Model against transistors, falling trip | 10 V/s, same run | 0.47 | 0.71 | 0.89 | mV | at most 5 | sign-off run, model and extracted core |
+| Model falling trip | 10 V/s, model fitted at the corner | 1.1936 | 1.2007 | 1.2097 | V | 1.17 to 1.23 | sign-off run, model fitted on the extracted core and divider |
+| Model against transistors, falling trip | 10 V/s, same run | 0.40 | 0.61 | 0.80 | mV | at most 5 | sign-off run, model and extracted core and divider |
 
 The whole monitor powers up and trips both ways at every corner, under mismatch in all 90 samples, with eight of the kit's vertical PNPs at each input source, and through the seven start-up cases (sign-off run, extracted core). At VDD 0.5 V it works at tt and ff but not at ss, 0 C, where `uv` lags a power-up 0.1 ms after VDD went off by about 5 us. That row is a stretch target.
 
@@ -71,7 +71,7 @@ The plot shows the falling and rising trips of the trip bench at each corner, fr
 
 ## Delay against ramp rate
 
-The delay is the time from VSTOR crossing the static falling trip to `uv` rising through half VDD. On the specification's 1 V/ms ramp it is 36.5 us at tt and 41.9 us at ss (sign-off run, extracted core). About 10 us of it is the RC of the divider's 12-unit Thevenin resistance with the 1.03 pF on `tap`, and the rest is the comparator.
+The delay is the time from VSTOR crossing the static falling trip to `uv` rising through half VDD. On the specification's 1 V/ms ramp it is 36.6 us at tt and 42.9 us at ss (sign-off run, extracted core and divider). About 10 us of it is the RC of the divider's 12-unit Thevenin resistance with the 1.03 pF on `tap`, and the rest is the comparator.
 
 ![Delay against the VSTOR ramp rate](delay_sweep.png)
 
@@ -111,7 +111,7 @@ Without this capacitor, 20 mV p-p of square ripple at 100 kHz on VDD gave three 
 
 ## Start-up and power-up
 
-From the moment VDD passes 0.5 V, the power-up hold `fw_hold` keeps `uv` high until a `vb`-biased timer has charged a 0.5 pF capacitor. Until then the preamplifier has not settled and would report a good rail whatever VSTOR is. With VSTOR at 1.8 V, `uv` falls 325 us after VDD passes 0.5 V at tt, 540 us at ss and 11 us at ff (startup bench, sign-off run, extracted core). Your system therefore sees `uv` asserted for up to 540 us after every power-up, whatever VSTOR is.
+From the moment VDD passes 0.5 V, the power-up hold `fw_hold` keeps `uv` high until a `vb`-biased timer has charged a 0.5 pF capacitor. Until then the preamplifier has not settled and would report a good rail whatever VSTOR is. With VSTOR at 1.8 V, `uv` falls 326 us after VDD passes 0.5 V at tt, 540 us at ss and 11 us at ff (startup bench, sign-off run, extracted core and divider). Your system therefore sees `uv` asserted for up to 540 us after every power-up, whatever VSTOR is.
 
 When VDD drops out, the timer discharges into `vdd` and the hold is re-armed. The startup bench checks a 1 us power-up at VSTOR 1.15 V and at 0 V, a 50 us dropout, power-ups 0.1 ms and 0.4 ms after VDD went off, and a 10 ms VDD ramp at VSTOR 1.35 V, at which `uv` must end low. `uv` never reads a good rail below the trip in any of these cases at the three corners. The hold works down to VDD 0.54 V.
 
@@ -132,7 +132,7 @@ At tt the trip stays within 1.1976 to 1.2008 V and the hysteresis within 47.6 to
 | 7 nA | 1.1995 V | 48.3 mV | 32.0 us | 109.4 nA | 0.340 V |
 | 10 nA | 1.1990 V | 47.9 mV | 27.5 us | 155.7 nA | 0.324 V |
 
-The figures come from the trip, delay, current and headroom benches at tt_27C_0v60 with `--at ibias=...` (`signoff sim signoff/frost_warden.toml`, extracted core), and the 5 nA row from the sign-off run. At tt the delay and VDD current rows hold from 3 to 7 nA. The ss and ff corners were not run at other currents. The delay at ss is already 41.9 us at 5 nA, so the lower end there is expected above 3 nA.
+The figures come from the trip, delay, current and headroom benches at tt_27C_0v60 with `--at ibias=...` (`signoff sim signoff/frost_warden.toml`, extracted core), and the 5 nA row from the sign-off run. At tt the delay and VDD current rows hold from 3 to 7 nA. The ss and ff corners were not run at other currents. The delay at ss is already 42.9 us at 5 nA (sign-off run, extracted core and divider), so the lower end there is expected above 3 nA.
 
 ### vref
 
@@ -186,7 +186,7 @@ The cards in `model/cards/` hold every parameter as fitted at the three corners 
 | `v_threshold` | `pre` at the gain-stage threshold | 0.288 V | 0.347 V | 0.213 V |
 | `t_hold` | hold release after VDD reaches half its level | 303 us | 522 us | 12.9 us |
 
-The model's falling trip on the 10 V/s ramp lies within 0.89 mV of the transistors' at every corner (sign-off run), and the planted fault that draws M10 30 um wide instead of 20 um moves the fitted offset to 9.0 mV at tt and 12.7 mV at ff, and the model's trip to 1.2377 V at ff, outside its 1.17 to 1.23 V row (fault run of the sign-off). The hold releases within 5 us of the transistors. The model leaves out mismatch, the supply dependence of the trip (at most 4.1 mV across VDD on the transistors), the substrate PNP and the slow-ramp growth of the delay described above. Its VDD current follows only its two fitted levels, so use the current table above for power budgets.
+The model's falling trip on the 10 V/s ramp lies within 0.80 mV of the transistors' at every corner (sign-off run), and the planted fault that draws M10 30 um wide instead of 20 um moves the fitted offset to 9.0 mV at tt and 12.7 mV at ff, and the model's trip to 1.2377 V at ff, outside its 1.17 to 1.23 V row (fault run of the sign-off). The hold releases within 5 us of the transistors. The model leaves out mismatch, the supply dependence of the trip (at most 4.1 mV across VDD on the transistors), the substrate PNP and the slow-ramp growth of the delay described above. Its VDD current follows only its two fitted levels, so use the current table above for power budgets.
 
 ## Layout
 
