@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, after the first circuits, and again before the core was drawn, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own) or of ``signoff/fw_core.toml``, and every bench is run by ``signoff run`` in CI. Unless a cell says otherwise, a figure comes from ``signoff run signoff/frost_warden.toml`` on the present circuits, with the extracted core and the divider on the schematic. Block figures come from ``make blocks`` and the crossings from ``make crossings``, both on the schematic.
+The plan was reviewed before any circuit work, after the first circuits, and again before the core was drawn, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own) or of ``signoff/fw_core.toml``, and every bench except the ripple bench is run by ``signoff run`` in CI. Unless a cell says otherwise, a figure in the rows up to R4-5 comes from ``signoff run signoff/frost_warden.toml`` on the circuits of that time, with the extracted core and the divider on the schematic, before the divider was drawn. Block figures come from ``make blocks`` and the crossings from ``make crossings``, both on the schematic.
 
 .. list-table::
    :header-rows: 1
