@@ -40,3 +40,5 @@ The ripple bench is slow. At ff, 70 C the 10 kHz and 100 kHz VDD runs took about
 With ripple on VSTOR, the VSTOR read at a `uv` edge is the instantaneous value, which often falls on a ripple step (1.2349 V on the falling ramp at ff), so it is a rough figure there.
 
 With the capacitor, the trip bench at tt gives a falling trip of 1.2001 V and 48.4 mV of hysteresis (1.2000 V and 48.6 mV without it), the delay bench at ss, 0 C gives 42.7 us (41.9 us without it), and the current bench at tt gives 31.1 to 78.4 nA of VDD current, the same as without it. The trip bench has not been run at ss or ff with the capacitor.
+
+The bench therefore runs outside CI (`make ripple`, benches/ripple.toml), and its row stays open in `signoff/pending`. To gate, each run must find the corner's trip first and ramp only over a few millivolts around it for VDD ripple, and over the ripple band for VSTOR ripple. With the divider drawn, the sign-off run of frost_warden.toml gives falling trips of 1.1928 to 1.2093 V and a worst delay of 42.9 us at ss on the extracted core and divider, with the capacitor in place.
