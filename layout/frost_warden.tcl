@@ -9,11 +9,8 @@ set edge_gap 200
 set joins {vss tap ref vref uv}
 set ports {vstor vdd vss vref ibias uv}
 
-# paint one layer on a box given by any two corners
-proc paint_box {layer x0 y0 x1 y1} {
-    box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
+# box painting shared by the layout scripts
+source layout/shapes.tcl
 
 # read the port labels of a drawn cell, as net, layer and centre
 proc port_labels {cell} {
@@ -86,11 +83,6 @@ proc up_to_metal4 {layer x y {step_x -100} {step_y 0}} {
     return [list $x $y]
 }
 
-# drop a via3 with its pads at x y
-proc via3_at {x y} {
-    via_at via3 $x $y
-}
-
 # start from an empty top cell, since load keeps what an earlier run saved
 cd build
 file delete -force frost_warden.mag
@@ -156,8 +148,8 @@ foreach net $joins {
     set y $track($net)
     paint_box metal4 [expr {$cx - $half}] $y [expr {$cx + $half}] $cy
     paint_box metal4 [expr {$dx - $half}] $dy [expr {$dx + $half}] $y
-    via3_at $cx $y
-    via3_at $dx $y
+    via_at via3 $cx $y
+    via_at via3 $dx $y
     paint_box metal3 [expr {min($cx, $dx) - $half}] [expr {$y - $half}] [expr {max($cx, $dx) + $half}] [expr {$y + $half}]
 }
 

@@ -136,7 +136,7 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 | circuits/ | one hand-written subcircuit a file, with fw_core and the top frost_warden |
 | benches/ | ngspice decks, their shared frames, the measurement code, the bench list that both monitor configurations include, and the block decks in benches/blocks/ |
 | model/ | the Verilog-A model, its parameter fit, and the cards fitted at the three corners |
-| layout/ | the Magic scripts that draw fw_core, fw_divider and the top cell frost_warden, and the script of their pictures |
+| layout/ | the Magic scripts that draw fw_core, fw_divider and the top cell frost_warden, the box and via procedures that they share, and the script of their pictures |
 | signoff/ | the locked limits, the four configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and their script, the design review table, the design notes and the layout picture |
