@@ -78,10 +78,11 @@ crossings: $(STAMP)
 datasheet-plots: $(STAMP)
 	$(VENV)/bin/python doc/plot_datasheet.py $(SIGNOFF_RUN)
 
-# supply ripple bench at the three corners, extracted core and divider, outside CI
+# ripple benches at the three corners, extracted core and divider, as in the sign-off
+RIPPLE_BENCHES := ripple_vdd_10k ripple_vdd_100k ripple_vdd_1m ripple_vstor_10k ripple_vstor_100k ripple_vstor_1m
 ripple: $(STAMP) layout
 	mkdir -p build/signoff
-	signoff sim benches/ripple.toml ripple --corner $(TABLE_CORNERS) --out build/signoff/ripple -j 3 | tee build/signoff/ripple.log
+	signoff sim $(CONFIG) $(RIPPLE_BENCHES) --corner $(TABLE_CORNERS) --out build/signoff/ripple -j 6 | tee build/signoff/ripple.log
 
 # model over ramp rates with transistor anchors, extracted core, outside CI; the table keeps every failure
 delay-sweep: $(STAMP) layout

@@ -463,19 +463,15 @@ def measure_divider(plots, vdd_min=0.4, vstor_min=1.0):
     return figures
 
 
-# ripple runs in deck order, each recorded in both files
-RIPPLE_RUNS = ["vdd_10k", "vdd_100k", "vdd_1m", "vstor_10k", "vstor_100k", "vstor_1m"]
-
-
-def ripple_run(name, plot, half="half_supply"):
-    """Faults of one ripple run and its uv edges through the DC half supply, by window."""
+def ripple_run(plot, half="half_supply"):
+    """Faults of a ripple run and its uv edges through the DC half supply, by window."""
     time, marker, output, middle = plot["time"], plot["mark_expect"], plot["uv"], plot[half]
     faults = []
     wrong_low = marked(marker, LOW) & (output > 2 * LEVEL_MARGIN * middle)
     wrong_high = marked(marker, HIGH) & (output < 2 * (1 - LEVEL_MARGIN) * middle)
     for wrong, level in ((wrong_low, "low"), (wrong_high, "high")):
         if np.any(wrong):
-            faults.append(f"{name}: uv not {level} at {time[np.argmax(wrong)]:.6g} s")
+            faults.append(f"uv not {level} at {time[np.argmax(wrong)]:.6g} s")
 
     # count edges in each one-edge span, named by its window number
     edges = {}
@@ -483,43 +479,37 @@ def ripple_run(name, plot, half="half_supply"):
         window = slice(first, last + 1)
         number = int(round(float(np.median(plot["mark_window"][window]))))
         if number < 1 or number in edges:
-            raise MeasureError(f"{name}: one-edge span at {time[first]:.6g} s has no window of its own")
+            raise MeasureError(f"one-edge span at {time[first]:.6g} s has no window of its own")
         offset = output[window] - middle[window]
         found = np.sort(np.concatenate((crossings(time[window], offset, 0.0, "rise"),
                                         crossings(time[window], offset, 0.0, "fall"))))
         edges[number] = found
         if len(found) != 1:
-            faults.append(f"{name}: window {number}: {len(found)} edges")
+            faults.append(f"window {number}: {len(found)} edges")
     if sorted(edges) != [1, 2]:
-        raise MeasureError(f"{name}: windows {sorted(edges)}, not 1 and 2")
+        raise MeasureError(f"windows {sorted(edges)}, not 1 and 2")
     return faults, edges
 
 
 def measure_ripple(plots):
-    """1 when every ripple run has one uv edge in each window and right levels elsewhere."""
-    runs = len(RIPPLE_RUNS)
-    if len(plots) != 2 * runs:
-        raise MeasureError(f"{len(plots)} records, not {2 * runs}")
-    problems = [problem for plot in plots for problem in node_problems(plot)]
-    problems += [problem for plot in plots[:runs] for problem in bias_problems(plot)]
+    """1 when the ripple run has one uv edge in each window and right levels elsewhere."""
+    if len(plots) != 2:
+        raise MeasureError(f"{len(plots)} records, not the ripple run and its nodes")
+    plot = plots[0]
+    problems = node_problems(plot) + node_problems(plots[1]) + bias_problems(plot)
     if problems:
         raise MeasureError("state check failed: " + "; ".join(problems[:4]))
 
-    faults, counts, trips = [], [], {"falling_vstor": [], "rising_vstor": []}
-    for name, plot in zip(RIPPLE_RUNS, plots[:runs]):
-        run_faults, edges = ripple_run(name, plot)
-        faults += run_faults
-        counts += [len(found) for found in edges.values()]
-        for number, figure in ((1, "falling_vstor"), (2, "rising_vstor")):
-            if len(edges[number]):
-                trips[figure].append(value_at(plot["time"], plot["vstor"], edges[number][0]))
+    faults, edges = ripple_run(plot)
     for fault in faults:
         print(f"ripple fault: {fault}")
+    figures = {"works": 0 if faults else 1, "falling_edges": len(edges[1]), "rising_edges": len(edges[2]),
+               "most_edges": max(len(edges[1]), len(edges[2]))}
 
-    # give the edge VSTOR of every run only when every window has an edge
-    figures = {"works": 0 if faults else 1, "most_edges": max(counts)}
-    if all(len(values) == runs for values in trips.values()):
-        figures.update(trips)
+    # read the DC ramp, without its ripple, at the first edge of each window
+    if len(edges[1]) and len(edges[2]):
+        figures["falling_vstor"] = value_at(plot["time"], plot["vstor_ramp"], edges[1][0])
+        figures["rising_vstor"] = value_at(plot["time"], plot["vstor_ramp"], edges[2][0])
     return figures
 
 

@@ -129,7 +129,7 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - At ff, 70 C, 0.66 V, 20 mV p-p of square ripple at 100 kHz on VDD with VSTOR falling at 10 V/s gave three `uv` edges within 7.5 us (extracted core), because the resistive hysteresis reaches the comparator through the tap's 10 MOhm and about 1 pF.
      - Misses a requirement of the target system
      - A 5 by 5 um MIM kick capacitor from `uv` to `ref` in ``fw_divider`` steps `ref` by 20 to 29 mV within 2 us of an edge at ff (16 mV at ss as `uv` rises) and decays through Rcomp while MH takes over. The design note "Supply ripple" gives the runs.
-     - The ripple bench (``make ripple``, outside CI). It gave one edge per crossing in the 7 runs that finished at ff and ss and has not run whole at any corner, so the own row ``ripple`` is listed in ``signoff/pending`` and gates nothing yet.
+     - Own rows ``ripple_vdd_10k``, ``ripple_vdd_100k``, ``ripple_vdd_1m``, ``ripple_vstor_10k``, ``ripple_vstor_100k`` and ``ripple_vstor_1m`` at every corner in the sign-off of frost_warden.toml, on the extracted core and divider.
 
 Crossings
 ---------

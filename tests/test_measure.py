@@ -556,10 +556,10 @@ def test_divider_missing_tap_fails(tmp_path, capsys):
     assert "no vector tap" in output
 
 
-def ripple_vectors(glitches=0, supply=None, uv_extra=None):
-    """One ripple run: uv rises at 1.5 ms (VSTOR 1.235 V) and falls at 3.8 ms (VSTOR 1.21 V).
+def ripple_vectors(glitches=0, supply=None, uv_extra=None, rising_glitches=0, ripple=0.0):
+    """A ripple run: uv rises at 1.5 ms (ramp at 1.235 V) and falls at 3.8 ms (ramp at 1.21 V).
 
-    Each glitch is a 10 us pulse of uv through the DC half supply after the falling-ramp edge.
+    Each glitch is a 10 us pulse of uv through the DC half supply after the edge of its window.
     """
     time = np.linspace(0, 5e-3, 20001)
     marks = [(0, 0.25), (0.5e-3, 0), (1e-3, 0.5), (2.5e-3, 1), (3e-3, 0.5)]
@@ -569,57 +569,66 @@ def ripple_vectors(glitches=0, supply=None, uv_extra=None):
     window = np.zeros_like(time)
     window[(time >= 1e-3) & (time < 2.5e-3)] = 1
     window[time >= 3e-3] = 2
-    vstor = np.interp(time, [0, 1e-3, 2.5e-3, 2.6e-3, 3e-3, 5e-3], [1.26, 1.26, 1.185, 1.185, 1.17, 1.27])
+    ramp = np.interp(time, [0, 1e-3, 2.5e-3, 2.6e-3, 3e-3, 5e-3], [1.26, 1.26, 1.185, 1.185, 1.17, 1.27])
+    vstor = ramp + ripple * np.where(np.sin(2 * np.pi * 1e5 * time) > 0, 0.5, -0.5)
     edges = [(1.5e-3, 1)]
     for number in range(glitches // 2):
         start = 1.6e-3 + number * 50e-6
         edges += [(start, 0), (start + 10e-6, 1)]
     edges.append((3.8e-3, 0))
+    for number in range(rising_glitches // 2):
+        start = 3.9e-3 + number * 50e-6
+        edges += [(start, 1), (start + 10e-6, 0)]
     vectors = step_record(time, vstor, edges, expect, window,
                           supply=VDD if supply is None else supply,
-                          extra={"half_supply": np.full_like(time, VDD / 2)})
+                          extra={"half_supply": np.full_like(time, VDD / 2), "vstor_ramp": ramp})
     if uv_extra is not None:
         vectors["uv"] = uv_extra(time, vectors["uv"])
     return vectors
 
 
-def run_ripple(tmp_path, capsys, runs):
-    """Write the runs to both ripple records, the same plot in each, and measure them."""
-    for vectors in runs:
-        write_raw(tmp_path / "ripple.raw", vectors)
-    for vectors in runs:
-        write_raw(tmp_path / "ripple_nodes.raw", nodes_of(vectors))
+def run_ripple(tmp_path, capsys, vectors):
+    """Write a run to both ripple records and measure it."""
+    write_raw(tmp_path / "ripple.raw", vectors)
+    write_raw(tmp_path / "ripple_nodes.raw", nodes_of(vectors))
     code = measure.main(["ripple", "--dir", str(tmp_path)])
     output = capsys.readouterr().out
     return code, printed_figures(output), output
 
 
 def test_ripple_one_edge_works(tmp_path, capsys):
-    print("six ripple runs with one edge per window")
-    code, figures, output = run_ripple(tmp_path, capsys, [ripple_vectors() for _ in range(6)])
+    print("ripple run with one edge per window")
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors())
     assert code == 0 and figures["works"] == [1] and figures["most_edges"] == [1]
-    assert figures["falling_vstor"] == pytest.approx([1.235] * 6, abs=1e-4)
-    assert figures["rising_vstor"] == pytest.approx([1.21] * 6, abs=1e-4)
+    assert figures["falling_vstor"] == pytest.approx([1.235], abs=1e-4)
+    assert figures["rising_vstor"] == pytest.approx([1.21], abs=1e-4)
     assert "ripple fault" not in output
 
 
+def test_ripple_reads_the_ramp_without_its_ripple(tmp_path, capsys):
+    print("30 mV of VSTOR ripple around the same ramp")
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors(ripple=0.03))
+    assert code == 0 and figures["works"] == [1]
+    assert figures["falling_vstor"] == pytest.approx([1.235], abs=1e-4)
+    assert figures["rising_vstor"] == pytest.approx([1.21], abs=1e-4)
+
+
 def test_ripple_three_edges_fail(tmp_path, capsys):
-    print("ripple run 2 with three edges in the falling window")
-    runs = [ripple_vectors() for _ in range(6)]
-    runs[1] = ripple_vectors(glitches=2)
-    code, figures, output = run_ripple(tmp_path, capsys, runs)
+    print("three edges in the falling window")
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors(glitches=2))
     assert code == 0 and figures["works"] == [0] and figures["most_edges"] == [3]
-    assert "vdd_100k: window 1: 3 edges" in output
+    assert figures["falling_edges"] == [3] and figures["rising_edges"] == [1]
+    assert "window 1: 3 edges" in output
 
 
 @pytest.mark.parametrize("first, second", [(2, 4), (4, 2)])
 def test_ripple_most_edges_in_both_orders(tmp_path, capsys, first, second):
-    print(f"ripple runs with {first + 1} and {second + 1} edges in the falling window")
-    runs = [ripple_vectors(glitches=first), ripple_vectors(glitches=second)] + [ripple_vectors() for _ in range(4)]
-    code, figures, output = run_ripple(tmp_path, capsys, runs)
+    print(f"{first + 1} edges in the falling window and {second + 1} in the rising one")
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors(glitches=first, rising_glitches=second))
     assert code == 0 and figures["works"] == [0] and figures["most_edges"] == [5]
-    assert f"vdd_10k: window 1: {first + 1} edges" in output
-    assert f"vdd_100k: window 1: {second + 1} edges" in output
+    assert figures["falling_edges"] == [first + 1] and figures["rising_edges"] == [second + 1]
+    assert f"window 1: {first + 1} edges" in output
+    assert f"window 2: {second + 1} edges" in output
 
 
 def test_ripple_ignores_the_rippling_half_supply(tmp_path, capsys):
@@ -628,9 +637,8 @@ def test_ripple_ignores_the_rippling_half_supply(tmp_path, capsys):
         return np.where(np.sin(2 * np.pi * 1e5 * time) > 0, 0.62, 0.56)
     def hover(time, uv):
         return np.where((time > 1.2e-3) & (time < 1.3e-3), 0.29, uv)
-    runs = [ripple_vectors(supply=supply(ripple_vectors()["time"]), uv_extra=hover)] + \
-        [ripple_vectors() for _ in range(5)]
-    code, figures, output = run_ripple(tmp_path, capsys, runs)
+    vectors = ripple_vectors(supply=supply(ripple_vectors()["time"]), uv_extra=hover)
+    code, figures, output = run_ripple(tmp_path, capsys, vectors)
     assert code == 0 and figures["works"] == [1] and figures["most_edges"] == [1]
 
 
@@ -640,30 +648,30 @@ def test_ripple_counts_the_dc_half_supply(tmp_path, capsys):
         return np.where((time > 1.2e-3) & (time < 1.3e-3), 0.31, uv)
     time = ripple_vectors()["time"]
     supply = np.where((time > 1.1e-3) & (time < 1.4e-3), 0.64, VDD)
-    runs = [ripple_vectors(supply=supply, uv_extra=pulse)] + [ripple_vectors() for _ in range(5)]
-    code, figures, output = run_ripple(tmp_path, capsys, runs)
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors(supply=supply, uv_extra=pulse))
     assert code == 0 and figures["works"] == [0] and figures["most_edges"] == [3]
-    assert "vdd_10k: window 1: 3 edges" in output
+    assert "window 1: 3 edges" in output
 
 
 def test_ripple_wrong_steady_level_fails(tmp_path, capsys):
     print("uv left low after the falling window")
     def drop(time, uv):
         return np.where((time > 2.6e-3) & (time < 2.7e-3), 0.0, uv)
-    runs = [ripple_vectors() for _ in range(5)] + [ripple_vectors(uv_extra=drop)]
-    code, figures, output = run_ripple(tmp_path, capsys, runs)
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors(uv_extra=drop))
     assert code == 0 and figures["works"] == [0]
-    assert "vstor_1m: uv not high" in output
+    assert "uv not high" in output
 
 
-def test_ripple_missing_run_fails(tmp_path, capsys):
-    code, figures, output = run_ripple(tmp_path, capsys, [ripple_vectors() for _ in range(5)])
+def test_ripple_second_run_in_a_record_fails(tmp_path, capsys):
+    print("a ripple record with two runs")
+    write_raw(tmp_path / "ripple.raw", ripple_vectors())
+    code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors())
     assert code != 0 and not figures
-    assert "10 records, not 12" in output
+    assert "3 records, not the ripple run and its nodes" in output
 
 
 def test_ripple_garbled_record_fails(tmp_path, capsys):
-    run_ripple(tmp_path, capsys, [ripple_vectors() for _ in range(6)])
+    run_ripple(tmp_path, capsys, ripple_vectors())
     text = (tmp_path / "ripple.raw").read_text()
     (tmp_path / "ripple.raw").write_text(text[: len(text) * 2 // 3])
     code = measure.main(["ripple", "--dir", str(tmp_path)])
@@ -674,5 +682,13 @@ def test_ripple_garbled_record_fails(tmp_path, capsys):
 def test_ripple_missing_window_fails(tmp_path, capsys):
     vectors = ripple_vectors()
     vectors["mark_window"] = np.where(vectors["mark_window"] == 2, 0.0, vectors["mark_window"])
-    code, figures, output = run_ripple(tmp_path, capsys, [vectors] + [ripple_vectors() for _ in range(5)])
+    code, figures, output = run_ripple(tmp_path, capsys, vectors)
     assert code != 0 and not figures
+
+
+def test_ripple_missing_ramp_fails(tmp_path, capsys):
+    vectors = ripple_vectors()
+    del vectors["vstor_ramp"]
+    code, figures, output = run_ripple(tmp_path, capsys, vectors)
+    assert code != 0 and not figures
+    assert "no vector vstor_ramp" in output

@@ -61,7 +61,7 @@ Every figure below comes from `signoff run signoff/frost_warden.toml` on the cir
 | Alpha under mismatch, 30 samples a corner | below 0.9 | 0.747 | 0.747 | tt, sample 4 | met | extracted core and divider |
 | Model against transistors, falling trip | at most 5 mV | 0.61 mV | 0.80 mV | ss | met | model and extracted core and divider |
 | Model falling trip (own row) | 1.17 to 1.23 V | 1.2007 V | 1.1936 V, 1.2097 V | ss, ff | met | model, fitted on the extracted core and divider |
-| Ripple, one `uv` edge per crossing (own row) | works = 1 | not run | 1 in the 7 runs that finished | ff, ss | open, not in the sign-off | extracted core, schematic divider |
+| Ripple, one `uv` edge per crossing, six cases (own rows) | works = 1 | 1 | 1 | all | met | extracted core and divider |
 
 The same run plants two circuit faults on a copy, each in the schematic and the layout, and both are caught. The cross-coupled pair M7 and M8 drawn 21 um wide instead of 18 um fails the alpha row at tt. The output mirror device M10 drawn 30 um wide instead of 20 um gives the comparator a systematic offset (9.0 mV at tt, 12.7 mV at ff, fitted from the faulty copy), which the fit carries into the model, whose falling trip then reads 1.2377 V at ff and fails its own row.
 
@@ -71,7 +71,7 @@ The same run plants two circuit faults on a copy, each in the schematic and the 
 
 `signoff run signoff/frost_warden_macro.toml` judges the whole macro: DRC clean in KLayout and Magic, LVS matched with every body terminal, the LEF check passed, 29,642 um2, and the function bench works at every corner on the whole flat extraction.
 
-The ripple bench (`make ripple`, outside CI) puts 20 mV p-p of square ripple on VDD and 30 mV p-p on VSTOR, each at 10 kHz, 100 kHz and 1 MHz, on 10 V/s ramps in both directions, and counts `uv` edges against half the DC supply. Without the kick capacitor it gave three edges within 7.5 us at ff with 100 kHz on VDD. With it, every run that finished gave one edge per crossing (five runs at ff, two at ss, extracted core with the divider on the schematic). The bench takes about 30 min of CPU a corner and has not run whole at any corner, so its row is open in `signoff/pending`.
+The six ripple benches put 20 mV p-p of square ripple on VDD or 30 mV p-p on VSTOR, at 10 kHz, 100 kHz or 1 MHz, on 10 V/s ramps in both directions, and count `uv` edges against half the DC supply. Without the kick capacitor, ff with 100 kHz on VDD gave three edges within 7.5 us. With it, each case gives exactly one edge per crossing at every corner. Each bench finds its corner's trips without ripple first and ramps only through a band around them, so the longest (1 MHz on VSTOR) takes about 6 min of CPU.
 
 The figures below come from runs outside CI and gate nothing.
 
@@ -105,7 +105,7 @@ make layout
 make demo
 ```
 
-The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout pictures, `make ripple` runs the ripple bench at the three corners, `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run), `make model-cards` copies the model cards fitted in that run into `model/cards/`, and `make delay-sweep` runs the model over ramp rates from 1 V/s to 10 V/ms at the three corners with transistor anchors and writes `doc/data/delay_sweep.csv` and `doc/delay_sweep.png`, failures included.
+The Python environment in `build/venv` (numpy, scipy, pytest, matplotlib) is made by the first of these. `make sim BENCH=delay CORNER=ss_0C_0v54` runs one bench at one corner, `make signoff` runs the whole sign-off of the monitor, and `.ci/run` is what CI runs. Outside CI, `make blocks` runs the block decks that the design notes quote, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make offset-corners` runs the offset bench with samples at ss and ff, `make layout-plot` redraws the layout pictures, `make ripple` runs the six ripple benches at the three corners, `make datasheet-plots` redraws the plots of `doc/datasheet.md` and their table from the last sign-off run (`SIGNOFF_RUN=folder` names another run), `make model-cards` copies the model cards fitted in that run into `model/cards/`, and `make delay-sweep` runs the model over ramp rates from 1 V/s to 10 V/ms at the three corners with transistor anchors and writes `doc/data/delay_sweep.csv` and `doc/delay_sweep.png`, failures included.
 
 ## Benches
 
@@ -124,7 +124,7 @@ Each bench is a plain ngspice deck in `benches/`. It feeds the monitor through r
 | startup | seven power-up, dropout and slow-ramp runs, each from a discharged circuit | works, startup_time (us) |
 | headroom | fw_core alone at its trip point, reached by a 5 V/s ramp on the tap | vb, headroom, limiter_drop (V) |
 | divider_ratio | fw_divider alone, VSTOR at 1.8 V with `uv` low and then high | tap_ratio_low, tap_ratio_high, tap_error_low, tap_error_high (%) |
-| ripple | six runs of square ripple on VDD or VSTOR at 10 kHz, 100 kHz and 1 MHz, each on a 10 V/s falling and rising ramp (outside CI) | works, most_edges, falling_vstor, rising_vstor (V) |
+| ripple_vdd_10k to ripple_vstor_1m | the trips found without ripple, then square ripple on VDD (20 mV p-p) or VSTOR (30 mV p-p) at 10 kHz, 100 kHz or 1 MHz on 10 V/s ramps through a band around each trip | works, falling_edges, rising_edges, most_edges, falling_vstor, rising_vstor (V) |
 | model | a command bench: block runs of the divider and the core, the model fit, OpenVAF, and the model and the transistors on one 10 V/s falling ramp | trip_error (mV), model_trip (V), the fitted parameters |
 
 The alpha and headroom benches read inner nets through `let` vectors, because the extracted core spells them differently from the schematic. The model bench (`benches/model_bench.py` with its decks in `benches/model/`) reads the simulated netlists that the sign-off tool hands it, brings `pre` of `fw_core` out as a port in a copy of the core, and fits the model with `model/fit.py`.
@@ -143,4 +143,4 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 
 ## Status
 
-The whole monitor works on transistors at every corner and under mismatch, with every block drawn and extracted, and every locked row is measured and met, the model's included. The macro has its GDS and LEF and passes DRC, LVS and the LEF check whole. All four configurations end in SIGNOFF PASS. `signoff/pending` lists what is still open: the two stretch rows (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss), the ripple row, which is not in the sign-off yet because its bench is too slow for CI, and the over-voltage channel, the VSTOR-domain output and the deglitch timer, which are not built. The datasheet is `doc/datasheet.md`.
+The whole monitor works on transistors at every corner and under mismatch, with every block drawn and extracted, and every locked row is measured and met, the model's included. The macro has its GDS and LEF and passes DRC, LVS and the LEF check whole. All four configurations end in SIGNOFF PASS. `signoff/pending` lists what is still open: the two stretch rows (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss) and the over-voltage channel, the VSTOR-domain output and the deglitch timer, which are not built. The datasheet is `doc/datasheet.md`.

@@ -107,7 +107,18 @@ The plot shows the 30 offset samples of the offset bench at tt, from the sign-of
 
 A 5 um by 5 um MIM capacitor from `uv` to `ref` inside the divider steps `ref` up as `uv` rises and down as it falls. The comparator therefore sees its hysteresis within a few microseconds of an edge, long before the resistive hysteresis has reached the tap through its 10 MOhm. In the 10 kHz VDD ripple run, `ref` moves by 28.7 mV 2 us after a rising `uv` edge at ff and by 16.3 mV at ss, where `uv` itself rises over several microseconds (ripple bench, extracted core with the divider on the schematic). The step decays through Rcomp as MH takes over.
 
-Without this capacitor, 20 mV p-p of square ripple at 100 kHz on VDD gave three `uv` edges within 7.5 us at ff as VSTOR fell through the trip at 10 V/s. With it, `uv` makes one edge per crossing in every ripple run that has finished: 20 mV p-p on VDD at 10 kHz, 100 kHz and 1 MHz and 30 mV p-p on VSTOR at 10 kHz and 100 kHz at ff, and 20 mV p-p on VDD at 10 kHz and 100 kHz at ss (ripple bench, extracted core with the divider on the schematic). The 1 MHz VSTOR case and the tt corner have not been run, so the ripple behaviour is not guaranteed yet. The design note "Supply ripple" gives the runs.
+Without this capacitor, 20 mV p-p of square ripple at 100 kHz on VDD gave three `uv` edges within 7.5 us at ff as VSTOR fell through the trip at 10 V/s. With it, `uv` makes exactly one edge per crossing, falling and rising, with 20 mV p-p of square ripple on VDD and with 30 mV p-p on VSTOR, each at 10 kHz, 100 kHz and 1 MHz, at tt, ss and ff (the six ripple benches run by `make ripple`, extracted core and divider). Each ripple bench first finds its corner's trips on a 10 V/s ramp without ripple, then ramps at 10 V/s through a band around each trip with the ripple on: 3 mV either side with VDD ripple and 18 mV either side with VSTOR ripple. Edges are counted against half the DC supply.
+
+| Ripple | VSTOR at the `uv` edge, falling, tt / ss / ff | Rising, tt / ss / ff |
+|---|---|---|
+| 20 mV p-p at 10 kHz on VDD | 1.2005 / 1.1932 / 1.2098 | 1.2477 / 1.2398 / 1.2581 |
+| 20 mV p-p at 100 kHz on VDD | 1.2002 / 1.1929 / 1.2095 | 1.2488 / 1.2410 / 1.2583 |
+| 20 mV p-p at 1 MHz on VDD | 1.2001 / 1.1927 / 1.2093 | 1.2487 / 1.2408 / 1.2582 |
+| 30 mV p-p at 10 kHz on VSTOR | 1.2089 / 1.1997 / 1.2193 | 1.2401 / 1.2322 / 1.2496 |
+| 30 mV p-p at 100 kHz on VSTOR | 1.2000 / 1.1927 / 1.2093 | 1.2487 / 1.2408 / 1.2582 |
+| 30 mV p-p at 1 MHz on VSTOR | 1.2000 / 1.1927 / 1.2093 | 1.2487 / 1.2408 / 1.2582 |
+
+The VSTOR in this table is the DC ramp at the edge, without the ripple. With 30 mV of VSTOR ripple at 10 kHz the edge comes where the ripple's trough (falling) or crest (rising) reaches the trip, which is 7 to 10 mV early because the divider already filters part of it. At 100 kHz and above the divider filters the ripple on the tap, and the edge comes at the DC trip.
 
 ## Start-up and power-up
 

@@ -41,4 +41,19 @@ With ripple on VSTOR, the VSTOR read at a `uv` edge is the instantaneous value, 
 
 With the capacitor, the trip bench at tt gives a falling trip of 1.2001 V and 48.4 mV of hysteresis (1.2000 V and 48.6 mV without it), the delay bench at ss, 0 C gives 42.7 us (41.9 us without it), and the current bench at tt gives 31.1 to 78.4 nA of VDD current, the same as without it. The trip bench has not been run at ss or ff with the capacitor.
 
-The bench therefore runs outside CI (`make ripple`, benches/ripple.toml), and its row stays open in `signoff/pending`. To gate, each run must find the corner's trip first and ramp only over a few millivolts around it for VDD ripple, and over the ripple band for VSTOR ripple. With the divider drawn, the sign-off run of frost_warden.toml gives falling trips of 1.1928 to 1.2093 V and a worst delay of 42.9 us at ss on the extracted core and divider, with the capacitor in place.
+## Ripple benches in the sign-off
+
+The first ripple bench ran all six cases in one deck over the whole 9.4 ms ramp, at a step of a twentieth of the ripple period from power-up on, and took about 30 min of CPU a corner. It was split into six benches (`benches/ripple_vdd_10k.spice` to `benches/ripple_vstor_1m.spice`, sharing `benches/ripple_run.spice`), so that the sign-off runs them side by side. Each deck first finds its corner's falling and rising trips on a 10 V/s ramp without ripple at a 10 us step, then ramps at 10 V/s only through the band around each trip in which an edge can fall: 3 mV either side with VDD ripple, whose 20 mV move the trip by about 1 mV, and 18 mV either side with VSTOR ripple (half the ripple and 3 mV). The ripple starts 0.1 ms before the falling band, and the step is a twentieth of its period.
+
+The longest case, 1 MHz on VSTOR, takes about 6 min of CPU, and the other five take 20 s to 2 min each. The six benches are own rows at every corner in the sign-off of frost_warden.toml, and `make ripple` runs them at the three corners.
+
+| Case | Falling edge, tt / ss / ff (V) | Rising edge, tt / ss / ff (V) |
+|---|---|---|
+| 20 mV p-p at 10 kHz on VDD | 1.2005 / 1.1932 / 1.2098 | 1.2477 / 1.2398 / 1.2581 |
+| 20 mV p-p at 100 kHz on VDD | 1.2002 / 1.1929 / 1.2095 | 1.2488 / 1.2410 / 1.2583 |
+| 20 mV p-p at 1 MHz on VDD | 1.2001 / 1.1927 / 1.2093 | 1.2487 / 1.2408 / 1.2582 |
+| 30 mV p-p at 10 kHz on VSTOR | 1.2089 / 1.1997 / 1.2193 | 1.2401 / 1.2322 / 1.2496 |
+| 30 mV p-p at 100 kHz on VSTOR | 1.2000 / 1.1927 / 1.2093 | 1.2487 / 1.2408 / 1.2582 |
+| 30 mV p-p at 1 MHz on VSTOR | 1.2000 / 1.1927 / 1.2093 | 1.2487 / 1.2408 / 1.2582 |
+
+Every case gave exactly one edge in each band at every corner (`make ripple` equivalent, `signoff sim` of the six benches at tt, ss and ff, extracted core and divider). The figures are the DC ramp at the edge, without the ripple.
