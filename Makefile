@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot ripple blocks crossings datasheet-plots delay-sweep model-cards clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot ripple trip-mismatch blocks crossings datasheet-plots delay-sweep model-cards clean
 
 all: check
 
@@ -73,6 +73,11 @@ crossings: $(STAMP)
 	for bench in bias alpha gain divider startup function headroom trip delay; do \
 		signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) --schematic --samples 0 | tee build/crossings/$$bench.log || exit 1; \
 	done
+
+# falling trip under mismatch, 30 samples at each of the three corners, extracted core and divider, outside CI
+trip-mismatch: $(STAMP) layout
+	mkdir -p build/signoff
+	signoff sim $(CONFIG) trip --corner $(TABLE_CORNERS) --samples 30 --out build/signoff/trip_mismatch -j 2 | tee build/signoff/trip_mismatch.log
 
 # datasheet table and plots from the last sign-off run, as SIGNOFF_RUN=folder
 datasheet-plots: $(STAMP)

@@ -15,7 +15,7 @@ vuv uv_source 0 pwl(0 0 1m 0 1.01m {vdd})
 ruv uv_source uv 20k
 cuv uv 0 20f
 
-* comparator inputs as gate loads
+* comparator inputs as their n-well capacitance, since the pair is bulk-driven
 ctap tap 0 50f
 cref ref 0 50f
 

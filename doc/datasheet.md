@@ -69,6 +69,14 @@ ngspice drops the temperature coefficient of res_xhigh_po, so the divider curren
 
 The plot shows the falling and rising trips of the trip bench at each corner, from the sign-off run on the extracted core, with the 1.17 and 1.23 V limits of the falling trip. The hysteresis stays within 48.0 to 48.8 mV.
 
+The falling trip limit of 1.17 to 1.23 V in the specification applies without mismatch. Device mismatch spreads the trip of each part around its corner value, as the table shows for 30 fixed-seed mismatch samples at each corner (`make trip-mismatch`, the trip bench on the extracted core and divider). At ss one sample of 30 falls 0.4 mV below 1.17 V, so you should allow about 3 sigma of mismatch (28 to 30 mV) on top of the corner spread when you budget the trip of a single part.
+
+| Corner | Mean falling trip | Sigma | Lowest | Highest |
+|---|---|---|---|---|
+| tt, 27 C, 0.60 V | 1.2031 V | 9.4 mV | 1.1784 V | 1.2187 V |
+| ss, 0 C, 0.54 V | 1.1960 V | 9.9 mV | 1.1696 V | 1.2125 V |
+| ff, 70 C, 0.66 V | 1.2123 V | 9.1 mV | 1.1883 V | 1.2273 V |
+
 ## Delay against ramp rate
 
 The delay is the time from VSTOR crossing the static falling trip to `uv` rising through half VDD. On the specification's 1 V/ms ramp it is 36.6 us at tt and 42.9 us at ss (sign-off run, extracted core and divider). About 10 us of it is the RC of the divider's 12-unit Thevenin resistance with the 1.03 pF on `tap`, and the rest is the comparator.
