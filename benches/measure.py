@@ -513,6 +513,67 @@ def measure_ripple(plots):
     return figures
 
 
+# deglitch windows: (window, edge that starts the count, its direction, uvd direction, figure)
+DEGLITCH_EDGES = ((1, "hold", "fall", "fall", "release_fall"),
+                  (2, "uv", "rise", "rise", "deglitch_rise"),
+                  (3, "uv", "fall", "fall", "deglitch_fall"))
+DEGLITCH_LOW_WINDOWS = (4, 5)
+DEGLITCH_HIGH_WINDOW = 6
+
+
+def only_crossing(plot, mask, node, edge):
+    """Time of the single crossing of node through half VDD in the window, which must go the given way."""
+    time = plot["time"][mask]
+    offset = plot[node][mask] - plot["vdd"][mask] / 2
+    found = {way: crossings(time, offset, 0.0, way) for way in ("rise", "fall")}
+    counts = {way: len(times) for way, times in found.items()}
+    if counts[edge] != 1 or sum(counts.values()) != 1:
+        raise MeasureError(f"{node} makes {counts['rise']} rising and {counts['fall']} falling edges "
+                           f"in a window, not one {edge}")
+    return float(found[edge][0])
+
+
+def held_level(plot, mask, node, level):
+    """Raise unless node stays within the level margin of its rail over the window."""
+    values, supply = plot[node][mask], plot["vdd"][mask]
+    wrong = values > LEVEL_MARGIN * supply if level == "low" else values < (1 - LEVEL_MARGIN) * supply
+    if np.any(wrong):
+        raise MeasureError(f"{node} not {level} at {plot['time'][mask][np.argmax(wrong)]:.6g} s")
+
+
+def measure_deglitch(plots):
+    """Delays from each counted edge to the uvd edge (us), the highest dg with uv low (V), and the block current (nA)."""
+    if len(plots) != 2:
+        raise MeasureError(f"the deglitch records hold {len(plots)} plots, not the run and its nodes")
+    problems = [problem for plot in plots for problem in node_problems(plot)]
+    plot = plots[0]
+    problems += bias_problems(plot, vb="vb") + output_problems(plot, uv="uvd")
+    if problems:
+        raise MeasureError("state check failed: " + "; ".join(problems[:4]))
+    time = plot["time"]
+    figures = {}
+
+    # delay of each uvd edge after the edge that started its count
+    for window, start, start_edge, edge, name in DEGLITCH_EDGES:
+        mask = window_mask(plot, window)
+        started = only_crossing(plot, mask, start, start_edge)
+        answered = only_crossing(plot, mask, "uvd", edge)
+        if answered <= started:
+            raise MeasureError(f"uvd moves before {start} in window {window}")
+        figures[name] = (answered - started) * 1e6
+
+    # settled states, uv low and then high
+    low_masks = [window_mask(plot, window) for window in DEGLITCH_LOW_WINDOWS]
+    high_mask = window_mask(plot, DEGLITCH_HIGH_WINDOW)
+    for mask in low_masks:
+        held_level(plot, mask, "uv", "low")
+    held_level(plot, high_mask, "uv", "high")
+    figures["dg_low"] = max(float(np.max(plot["dg"][mask])) for mask in low_masks)
+    figures["current_uv_low"] = time_mean(time, plot["i(vdut)"], low_masks[-1]) * 1e9
+    figures["current_uv_high"] = time_mean(time, plot["i(vdut)"], high_mask) * 1e9
+    return figures
+
+
 MEASURES = {
     "trip": (measure_trip, ["trip.raw", "trip_nodes.raw"]),
     "supply": (measure_supply, ["supply.raw", "supply_nodes.raw"]),
@@ -526,6 +587,7 @@ MEASURES = {
     "divider": (measure_divider, ["divider_ratio.raw"]),
     "alpha": (measure_alpha, ["alpha_op.raw", "alpha_side1.raw", "alpha_side2.raw"]),
     "ripple": (measure_ripple, ["ripple.raw", "ripple_nodes.raw"]),
+    "deglitch": (measure_deglitch, ["deglitch_block.raw", "deglitch_block_nodes.raw"]),
 }
 
 
