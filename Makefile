@@ -46,18 +46,21 @@ sim: $(STAMP)
 offset-corners: $(STAMP)
 	signoff sim $(CONFIG) offset --corner ss_0C_0v54,ff_70C_0v66
 
-# draw the comparator core, the divider and the macro top cell, cell views, GDS and LEF under build
+# draw the comparator core, the divider, the deglitch timer and the macro top cell, cell views, GDS and LEF under build
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fw_core.tcl
 	test -s build/fw_core.mag -a -s build/fw_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fw_divider.tcl
 	test -s build/fw_divider.mag -a -s build/fw_divider.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fw_deglitch.tcl
+	test -s build/fw_deglitch.mag -a -s build/fw_deglitch.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frost_warden.tcl
 	test -s build/frost_warden.mag -a -s build/frost_warden.gds -a -s build/frost_warden.lef
 
-# plots of the drawn core and of the macro
+# plots of the drawn core, the deglitch timer and the macro
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/fw_core.gds doc/fw_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/fw_deglitch.gds doc/fw_deglitch_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/frost_warden.gds doc/frost_warden_layout.png --width 400
 
 # block decks of the design notes at the three corners, schematic, outside CI
