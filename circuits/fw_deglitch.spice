@@ -57,8 +57,10 @@ XMns sink_drain mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 
 XMsh sink_mid hold_n sink_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsu dg uv_n sink_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrating capacitor, bottom plate on vdd so that an uncharged dg reads as under-voltage
-XCdg dg vdd sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+* integrating capacitor
+* The bottom plate is on vss, so that a VDD dropout with dg low leaves dg at ground. With it on vdd, dg went
+* to -0.37 V on a dropout at ss. The preset lifts dg to VDD during the hold, while Mf holds uvd high.
+XCdg dg vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 
 * preset to VDD during the hold
 * Mpc pulls preset_mid to vss outside the hold, as Muc does for the pull-up. Mp2 is narrow and long, so the

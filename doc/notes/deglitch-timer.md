@@ -2,7 +2,7 @@
 
 `fw_deglitch` turns `uv` into `uvd`, which rises once `uv` has stayed high for the deglitch time and falls once `uv` has stayed low for it. The block integrates on one node, `dg`, and a trigger with hysteresis reads that node.
 
-`dg` sits on a 13.6 um by 13.6 um MIM capacitor whose bottom plate is on `vdd`, so a discharged capacitor reads as `dg` at VDD, which is under-voltage. While `uv` is high, a stack of four exact copies of M0s and M0 (gates on `vb`, M0 bodies on `vref`) charges `dg` with a quarter of the bias current, 1.32 nA at tt. While `uv` is low, an NMOS sink of the same current discharges it. The sink mirrors an NMOS diode that a second stack of copies feeds. The trigger's inputs are NMOS referred to `vss`, and a third stack of copies is its load, so its low threshold VL is where the two inputs in series sink one copy current. Its high threshold VH lies about halfway between VL and VDD. `uvd` is the trigger output through an inverter.
+`dg` sits on a 13.6 um by 13.6 um MIM capacitor whose bottom plate is on `vss` (the note "Deglitch node below ground on a dropout" says why it is not on `vdd`). During the hold the preset lifts `dg` to VDD, which reads as under-voltage. While `uv` is high, a stack of four exact copies of M0s and M0 (gates on `vb`, M0 bodies on `vref`) charges `dg` with a quarter of the bias current, 1.32 nA at tt. While `uv` is low, an NMOS sink of the same current discharges it. The sink mirrors an NMOS diode that a second stack of copies feeds. The trigger's inputs are NMOS referred to `vss`, and a third stack of copies is its load, so its low threshold VL is where the two inputs in series sink one copy current. Its high threshold VH lies about halfway between VL and VDD. `uvd` is the trigger output through an inverter.
 
 While `hold` is high, an NMOS pulls the trigger node low, so `uvd` follows VDD, and a PMOS preset pulls `dg` to VDD while the sink is switched off. After the release `uvd` therefore falls only once `uv` has been low for the deglitch time.
 
