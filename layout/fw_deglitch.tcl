@@ -339,7 +339,8 @@ foreach item $small {
     }
 }
 set vss_left [expr {[ring_side_x $first_nfet left] - 23}]
-paint_box metal1 $vss_left -23 [expr {[ring_side_x $last_nfet right] + 23}] 23
+set vss_right [expr {[ring_side_x $last_nfet right] + 23}]
+paint_box metal1 $vss_left -23 $vss_right 23
 set drop_right $spine_x(vdd)
 foreach drop $drops {
     lassign $drop x y
@@ -368,9 +369,8 @@ foreach name [concat dummy_supply_left dummy_supply_right [lmap item $copy_names
     paint_box viali [expr {[get $name cx] - 17}] [expr {$supply_ring_y - 17}] [expr {[get $name cx] + 17}] [expr {$supply_ring_y + 17}]
 }
 
-# integrating capacitor over the upper row, placed and then moved so that its stub lands in the gap after the last upper copy
-# Metal3 must keep 1.34 um from the MIM layer, so the bottom-plate stub and its via2 sit that far below and
-# beside the plate, and the middle channel's tracks stay more than 7 um below it.
+# integrating capacitor over the upper row, its right edge 0.2 um short of the gap after the last upper copy
+# The generator gives the bottom plate a metal4 strip along its right edge, which takes it down to vss.
 set cap_x [expr {$supply_right + $supply_gap / 2 - 40}]
 set cap_y [expr {$top_y - 1000}]
 box 0 $cap_y 0 $cap_y
@@ -380,13 +380,17 @@ select cell cdg
 move e [expr {$cap_x - $urx}]
 lassign [list [expr {$llx + $cap_x - $urx}] $cap_x] llx urx
 
-# bottom plate out past its right edge and up on metal2 to the vdd bar
-set bx [expr {$urx + 40}]
-set by [expr {$lly - 260}]
-paint_box metal3 [expr {$urx - 56}] [expr {$lly + 100}] [expr {$bx + 50}] [expr {$by - 40}]
-via2_at $bx $by
-paint_box metal2 [expr {$bx - $vertical_width / 2}] $by [expr {$bx + $vertical_width / 2}] $supply_ring_y
-via1_at $bx $supply_ring_y
+# bottom plate down on metal4 past the small row's right end, then via by via onto the vss bar
+set bx [expr {$urx - 52}]
+set small_right [ring_side_x [lindex $small end 0] right]
+if {$bx < $small_right + 300} {error "the bottom-plate drop meets the small row"}
+paint_box metal4 [expr {$bx - 48}] 450 [expr {$bx + 48}] [expr {$lly + 100}]
+paint_box via3 [expr {$bx - 32}] [expr {500 - 32}] [expr {$bx + 32}] [expr {500 + 32}]
+paint_box metal3 [expr {$bx - 50}] 262 [expr {$bx + 50}] 550
+via2_at $bx 300
+paint_box metal2 [expr {$bx - $vertical_width / 2}] 0 [expr {$bx + $vertical_width / 2}] 300
+via1_at $bx 0
+paint_box metal1 $vss_right -23 $bx 23
 
 # top plate down on metal4 to the dg track of the lower channel
 set tx [expr {$llx + 136}]
