@@ -95,8 +95,9 @@ XMld4 trigger vb ld7 vref sky130_fd_pr__pfet_01v8_lvt w=23.75 l=4.75 nf=1 ad=6.8
 * uvd force during the hold, full drive on the nanoamp trigger node
 XMf trigger hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output inverter, as fw_inverter
+* output inverter
 XMon uvd trigger vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMop uvd trigger vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 0.5, not 2 as in fw_inverter: with L 2 uvd lagged a 1 us VDD ramp at ss 0 C by 0.23 us
+XMop uvd trigger vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends fw_deglitch

@@ -45,3 +45,7 @@ Only two PMOS touch `dg`: the last copy of the pull-up stack and the preset Mp2.
 A modified copy of the block bench (not committed) was run at the four corners with 20 mV p-p square ripple at 100 kHz on VDD, 60 us pulses of `uv` in both directions, and a VDD dropout with the hold raised. `uvd` made one edge per step, ignored both pulses, stayed high through the hold, and fell 150 to 161 us after the release (103 us at fs). The dropout case is recorded in *Deglitch node below ground on a dropout*. A 10 ms VDD ramp with the hold high kept `uvd` at VDD from VDD 0.3 V up at every corner.
 
 Not run yet: the extracted layout, mismatch, and the block inside the monitor (startup, function and ripple benches).
+
+## Output pull-up on a fast power-up
+
+In the monitor's startup bench at ss, 0 C, with the output PMOS at W 1 L 2 as in `fw_inverter`, `uvd` read a good rail for 0.23 us just after a 1 us VDD ramp passed 0.5 V, in five of the seven runs, because the trigger node holds the PMOS on but it charges the 20 fF load too slowly. The PMOS is now L 0.5, and every startup run passes at ss (`signoff sim` of the startup bench on the extracted core and divider with the deglitch on the schematic). Its off leakage adds a fraction of a nanoamp at tt while `uvd` is low.
