@@ -24,7 +24,7 @@ set size(mt2) {4 1}
 set size(mtf) {1 1}
 set size(mf) {1 0.5}
 set size(mon) {1 0.5}
-set size(mop) {1 2}
+set size(mop) {1 0.5}
 set size(cdg) {13.6 13.6}
 
 # copy array, as the stack of each column, each stack common-centroid over the twelve columns
