@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, after the first circuits, and again before the core was drawn, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own) or of ``signoff/fw_core.toml``, and every bench except the ripple bench is run by ``signoff run`` in CI. Unless a cell says otherwise, a figure in the rows up to R4-5 comes from ``signoff run signoff/frost_warden.toml`` on the circuits of that time, with the extracted core and the divider on the schematic, before the divider was drawn. Block figures come from ``make blocks`` and the crossings from ``make crossings``, both on the schematic.
+The plan was reviewed before any circuit work, after the first circuits, and again before the core was drawn, by working concrete cases through it at the worst corner. Each finding that held is listed below with the test or run that now covers it. The rows named in the last column are rows of ``signoff/frost_warden.toml`` (the locked rows and the project's own) of ``signoff/fw_core.toml`` or of ``signoff/fw_deglitch.toml``, and every bench is run by ``signoff run`` in CI. Unless a cell says otherwise, a figure in the rows up to R4-5 comes from ``signoff run signoff/frost_warden.toml`` on the circuits of that time, with the extracted core and the divider on the schematic, before the divider was drawn. Block figures come from ``make blocks`` and the crossings from ``make crossings``, both on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,32 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - Misses a requirement of the target system
      - A 5 by 5 um MIM kick capacitor from `uv` to `ref` in ``fw_divider`` steps `ref` by 20 to 29 mV within 2 us of an edge at ff (16 mV at ss as `uv` rises) and decays through Rcomp while MH takes over. The design note "Supply ripple" gives the runs.
      - Own rows ``ripple_vdd_10k``, ``ripple_vdd_100k``, ``ripple_vdd_1m``, ``ripple_vstor_10k``, ``ripple_vstor_100k`` and ``ripple_vstor_1m`` at every corner in the sign-off of frost_warden.toml, on the extracted core and divider.
+
+   * - R6-1
+     - Leakage into the deglitch node beats its sink at 70 C: in a schematic sketch `dg` stalled at 0.42 to 0.63 V with `uv` low at ff and fs, 70 C.
+     - Blocks the design
+     - No lvt PMOS faces `dg` alone: the pull-up switch sits at the top of its copy stack with its inner node held at ``vss`` while `uv` is low, and the preset is 0.42/4 with its inner node held at ``vss``. The settled leakage into `dg` is 8.5 pA at ff and 8.8 pA at fs, 70 C, on the schematic.
+     - Row ``dg_low`` of ``signoff/fw_deglitch.toml`` at ff and fs, 70 C (0.38 mV and 0.25 mV, extracted cell), and ``deglitch_fall`` there.
+   * - R6-2
+     - A PMOS preset cannot lift the deglitch node on a 1 us VDD ramp, so `uvd` read good for about 5 us at ss.
+     - Blocks the design
+     - `uvd` is forced high during the hold by Mf on the trigger node, and the preset lifts `dg` to VDD meanwhile. The capacitor's bottom plate is on ``vss``, not on ``vdd`` as planned, because on ``vdd`` a dropout drove `dg` to -0.37 V at ss (design note "Deglitch node below ground on a dropout").
+     - The block bench of ``signoff/fw_deglitch.toml`` releases the hold with `uv` low and prints ``release_fall``, the time to the `uvd` fall, with no row on it. `uvd` in the monitor's startup bench is not covered yet, because the timer is not in the monitor (design note "Deglitch timer in the monitor").
+   * - R6-3
+     - The power-up hold lets go on VDD ramps as slow as its own timer (fs, 27 C, 100 us ramp: `uv` good for 19 us up to VDD 0.539 V).
+     - Misses the startup row's intent
+     - Not fixed yet. The replica-gated timer and the clean `hold` output are listed in ``signoff/pending`` as ``power_up_hold_vdd_ramp``.
+     - Nothing yet. The startup bench runs its seven earlier cases.
+   * - R6-4
+     - A 40 us dip holds `uv` high for 48 to 64 us, longer than a 50 us minimum deglitch time.
+     - Misses a row
+     - The window is 80 to 200 us for both edges, with the per-corner budget written in ``circuits/fw_deglitch.spice``.
+     - Rows ``deglitch_rise`` and ``deglitch_fall`` of ``signoff/fw_deglitch.toml`` (109 to 184 us, extracted cell). The monitor's dip bench is on the trial branch only.
+   * - R6-5
+     - Copies with their bodies on ``vdd`` move with VDD, and an lvt PMOS threshold spreads the deglitch time from 5 to 128 us.
+     - Misses a row
+     - Three stacks of four exact copies of M0s and M0 (M0 bodies on ``vref``), and trigger levels set by NMOS devices referred to ``vss`` with a copy-stack load.
+     - Rows ``deglitch_rise`` and ``deglitch_fall`` of ``signoff/fw_deglitch.toml`` at tt, ss, ff and fs, 70 C.
 
 Crossings
 ---------

@@ -69,6 +69,8 @@ The same run plants two circuit faults on a copy, each in the schematic and the 
 
 `signoff run signoff/fw_divider.toml` judges the drawn divider alone: DRC clean in KLayout and Magic, LVS matched (66 units, 4 dummies, MH and the kick capacitor), 7,969 um2, and tap ratios within 0.032% of 1/3 with `uv` low and 0.098% of 17/53 with `uv` high at every corner on the extracted divider. Its planted fault (the tap drawn one unit off) fails LVS.
 
+`signoff run signoff/fw_deglitch.toml` judges the drawn deglitch timer alone, as the Status section below describes.
+
 `signoff run signoff/frost_warden_macro.toml` judges the whole macro: DRC clean in KLayout and Magic, LVS matched with every body terminal, the LEF check passed, 29,642 um2, and the function bench works at every corner on the whole flat extraction.
 
 The six ripple benches put 20 mV p-p of square ripple on VDD or 30 mV p-p on VSTOR, at 10 kHz, 100 kHz or 1 MHz, on 10 V/s ramps in both directions, and count `uv` edges against half the DC supply. Without the kick capacitor, ff with 100 kHz on VDD gave three edges within 7.5 us. With it, each case gives exactly one edge per crossing at every corner. Each bench finds its corner's trips without ripple first and ramps only through a band around them, so the longest (1 MHz on VSTOR) takes about 6 min of CPU.
@@ -136,11 +138,11 @@ The alpha and headroom benches read inner nets through `let` vectors, because th
 | circuits/ | one hand-written subcircuit a file, with fw_core and the top frost_warden |
 | benches/ | ngspice decks, their shared frames, the measurement code, the bench list that both monitor configurations include, and the block decks in benches/blocks/ |
 | model/ | the Verilog-A model, its parameter fit, and the cards fitted at the three corners |
-| layout/ | the Magic scripts that draw fw_core, fw_divider and the top cell frost_warden, the box and via procedures that they share, and the script of their pictures |
-| signoff/ | the locked limits, the four configurations and the list of open items |
+| layout/ | the Magic scripts that draw fw_core, fw_divider, fw_deglitch and the top cell frost_warden, the box and via procedures that they share, and the script of their pictures |
+| signoff/ | the locked limits, the five configurations and the list of open items |
 | tests/ | pytest for the measurement code, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and their script, the design review table, the design notes and the layout picture |
 
 ## Status
 
-The whole monitor works on transistors at every corner and under mismatch, with every block drawn and extracted, and every locked row is measured and met, the model's included. The macro has its GDS and LEF and passes DRC, LVS and the LEF check whole. All four configurations end in SIGNOFF PASS. `signoff/pending` lists what is still open: the two stretch rows (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss) and the over-voltage channel, the VSTOR-domain output and the deglitch timer, which are not built. The datasheet is `doc/datasheet.md`.
+The whole monitor works on transistors at every corner and under mismatch, with every block drawn and extracted, and every locked row is measured and met, the model's included. The macro has its GDS and LEF and passes DRC, LVS and the LEF check whole. All five configurations end in SIGNOFF PASS. The deglitch timer `fw_deglitch` (ports `vdd vss vref vb hold uv uvd`) is built and drawn as its own leaf of 83.0 um by 64.15 um (5,325 um2). `signoff run signoff/fw_deglitch.toml` judges it alone on its extracted layout, driven by real inverters, with its deglitch time of 109 to 184 us rising and 114 to 182 us falling over tt, ss, ff and fs at 70 C, against 80 to 200 us, `dg` below 0.4 mV with `uv` low at ff and fs, 70 C, and a planted layout fault that fails LVS. It is not yet part of the monitor or the macro, because a trial failed the function row at ss (design note "Deglitch timer in the monitor"). `signoff/pending` lists what is still open: the two stretch rows (offset sigma 2.98 mV against 2 mV, and the function at VDD 0.5 V at ss), the power-up hold that no VDD ramp defeats, the deglitch timer in the monitor with `uvd`, and the over-voltage channel and the VSTOR-domain output, which are not built. The datasheet is `doc/datasheet.md`.
