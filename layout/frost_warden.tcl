@@ -188,11 +188,7 @@ foreach net $ports {
 }
 
 # report the box and the area
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) * 0.005}]
-set height [expr {($ury - $lly) * 0.005}]
-puts [format "frost_warden box %d %d %d %d, %.2f um by %.2f um, %.0f um2" $llx $lly $urx $ury $width $height [expr {$width * $height}]]
+report_size frost_warden
 
 # write the cell, its GDS and its abstract under build
 save frost_warden

@@ -476,11 +476,7 @@ foreach net {hold uv uvd dg} {
 }
 
 # report the size, and write the cell, its devices and the GDS under build
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) * 0.005}]
-set height [expr {($ury - $lly) * 0.005}]
-puts [format "fw_deglitch box %d %d %d %d, %.2f um by %.2f um, %.0f um2" $llx $lly $urx $ury $width $height [expr {$width * $height}]]
+report_size fw_deglitch
 file mkdir build
 cd build
 writeall force

@@ -18,3 +18,12 @@ proc via2_at {x y} {
     paint_box metal2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
     paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
+
+# print the size and area of the top cell
+proc report_size {name} {
+    select top cell
+    lassign [box values] llx lly urx ury
+    set width [expr {($urx - $llx) * 0.005}]
+    set height [expr {($ury - $lly) * 0.005}]
+    puts [format "%s box %d %d %d %d, %.2f um by %.2f um, %.0f um2" $name $llx $lly $urx $ury $width $height [expr {$width * $height}]]
+}
