@@ -8,7 +8,7 @@
 * The core is a direct instance here, so that its inner source node is reached on the extracted netlist too.
 rvstor vstor_source vstor 1k
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv fw_core
+xcore vdd 0 tap ref vref ibias uv hold fw_core
 
 * vertical PNP of each input side, emitter at the source node, base at the well
 * Eight devices a side match the emitter perimeter of the pair halves' source junctions.

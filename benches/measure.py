@@ -355,6 +355,18 @@ def measure_headroom(plots):
 
 
 POWERED = 0.5
+POWERED_RANGE = (0.3, 0.66)
+
+
+def powered_level(plot):
+    """The VDD that a run marks as the one from which uv must not read a good rail."""
+    levels = plot["mark_powered"]
+    level = float(levels[0])
+    if np.any(np.abs(levels - level) > MARK_TOLERANCE):
+        raise MeasureError(f"{plot.name}: the powered mark moves within the run")
+    if not POWERED_RANGE[0] <= level <= POWERED_RANGE[1]:
+        raise MeasureError(f"{plot.name}: powered mark at {level:.3g} V")
+    return level
 
 
 def startup_faults(plot):
@@ -365,13 +377,22 @@ def startup_faults(plot):
     if np.any(weak):
         raise MeasureError(f"state check failed: ibias below {VB_MIN} V at {time[np.argmax(weak)]:.6g} s")
     faults = []
-    good_rail = marked(marker, HIGH) & (supply >= POWERED) & (output < supply / 2)
+    level = powered_level(plot)
+    good_rail = marked(marker, HIGH) & (supply >= level) & (output < supply / 2)
     if np.any(good_rail):
-        faults.append(f"uv reads a good rail at {time[np.argmax(good_rail)]:.6g} s")
+        when = np.argmax(good_rail)
+        faults.append(f"uv reads a good rail at {time[when]:.6g} s, VDD {supply[when]:.3f} V")
     not_low = settled & (output > LEVEL_MARGIN * supply)
     if np.any(not_low):
         faults.append(f"uv not low at {time[np.argmax(not_low)]:.6g} s")
     return faults
+
+
+def good_rail_vdd(plot):
+    """Highest VDD at which uv reads a good rail where it is due high, 0 when it never does."""
+    due = marked(plot["mark_expect"], HIGH)
+    good = due & (plot["uv"] < plot["vdd"] / 2)
+    return float(np.max(plot["vdd"][good])) if np.any(good) else 0.0
 
 
 def startup_time(plot):
@@ -396,11 +417,12 @@ def startup_time(plot):
 
 STARTUP_RUNS = ("VSTOR 1.8 V", "VSTOR 1.15 V", "VSTOR 0 V", "dropout at VSTOR 1.0 V",
                 "power-up 0.4 ms after VDD off at VSTOR 1.15 V", "power-up 0.1 ms after VDD off at VSTOR 1.0 V",
-                "10 ms ramp at VSTOR 1.35 V")
+                "10 ms ramp at VSTOR 1.35 V", "100 us ramp at VSTOR 1.10 V", "100 us ramp at VSTOR 1.19 V",
+                "1 ms ramp at VSTOR 1.10 V", "10 ms ramp at VSTOR 1.19 V", "1 ms dropout at VSTOR 1.19 V")
 
 
 def measure_startup(plots):
-    """1 when every power-up run is right; startup_time from the first run."""
+    """1 when every power-up run is right; startup_time from the first run, valid_vdd over the runs below the trip."""
     runs = len(STARTUP_RUNS)
     if len(plots) != 2 * runs:
         raise MeasureError(f"the startup record holds {len(plots)} plots, not {2 * runs}")
@@ -416,6 +438,7 @@ def measure_startup(plots):
     for fault in faults:
         print(f"startup fault, {fault}")
     figures["works"] = 0 if faults else 1
+    figures["valid_vdd"] = max(good_rail_vdd(plot) for plot in records)
     return figures
 
 

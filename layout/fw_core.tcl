@@ -19,13 +19,28 @@ set size(m12s) {72 4 3}
 set size(m12) {71.25 4.75 3}
 set size(m13) {1 0.5 1}
 set size(m14) {1 2 1}
-set size(mc) {7 12 1}
-set size(md) {40 1 1}
+set size(mcopy) {2 10 1}
+set size(mload) {0.42 7 1}
+set size(msink) {0.42 14 1}
+set size(mdiode) {0.42 12 1}
+set size(mhold_down) {5 5 1}
+set size(mref) {1 10 1}
+set size(mfull) {0.42 3.5 1}
+set size(mmirror) {0.42 12 1}
+set size(mtrip) {0.42 7 1}
+set size(mwp) {0.42 2 1}
+set size(mwn) {1 1 1}
+set size(mc) {7 6 1}
+set size(mr) {2 0.5 1}
+set size(md) {40 1 4}
 set size(mip) {2 1 1}
 set size(min) {1 2 1}
+set size(mbp) {0.42 2 1}
+set size(mbn) {2 0.5 1}
 set size(mh) {2 0.5 1}
-set size(mu) {20 1 1}
+set size(mu) {16 1 2}
 set size(ct) {16 16}
+set size(cb) {12 12}
 
 # placement grid in internal units of 5 nm
 set well_gap 300
@@ -97,6 +112,9 @@ proc device {channel facing name kind dims source drain gate body x edge} {
     set cy [expr {($lly + $ury) / 2}]
     set left [expr {$cx - $nf * $pitch / 2}]
     set drain_y [expr {$cy + $sign * ($wi / 2 - 60)}]
+
+    # a finger narrower than 0.6 um takes its pin pads on its centre, clear of the gate contact bar
+    if {$wi < 120} {set drain_y $cy}
     set source_y [expr {$cy + $sign * ($wi / 2 - 160)}]
     set layer metal1
     if {$nf > 1} {
@@ -149,7 +167,7 @@ proc row {channel facing x0 bottom devices} {
     return $top
 }
 
-# place the timer capacitor with its lower left plate corner at x y, and note two metal2 pins below it
+# place a capacitor with its lower left corner at x y, and note two metal2 pins below it
 # Metal3 must keep 1.34 um from the MIM layer, so the top-plate via3 and the bottom-plate stub sit
 # that far below and beside it.
 proc capacitor {channel name dims top_net bottom_net x y} {
@@ -175,6 +193,13 @@ proc capacitor {channel name dims top_net bottom_net x y} {
     via2_at $bx $by
     lappend pins [list $channel $bottom_net $bx $by metal2]
     return $urx
+}
+
+# outline of a capacitor cell in internal units, width and height
+# The generator's cell reaches 1.86 um past the plate in x and 0.4 um in y.
+proc cap_extent {dims} {
+    lassign $dims w l
+    return [list [expr {round($w * 200) + 372}] [expr {round($l * 200) + 80}]]
 }
 
 # pin columns of a row placed from x0, as net and x pairs
@@ -213,6 +238,29 @@ proc clear_start {channel devices {x0 0}} {
         if {!$clash} {return $x0}
     }
     error "no clear start for the row above channel $channel"
+}
+
+# find the first x, from x0 on, where capacitor pins at the given offsets meet no column from below
+# A capacitor pin comes down from above to its track, so it may pass a column from below only where
+# that column's track lies lower, as in clear_start.
+proc clear_caps {channel columns {x0 0}} {
+    global pins track_y
+    for {} {$x0 < 40000} {incr x0 20} {
+        set clash 0
+        foreach {net dx} $columns {
+            foreach pin $pins {
+                lassign $pin where other below
+                if {$where ne $channel} continue
+                if {abs($x0 + $dx - $below) < 100 && $track_y($channel,$net) <= $track_y($channel,$other)} {
+                    set clash 1
+                    break
+                }
+            }
+            if {$clash} break
+        }
+        if {!$clash} {return $x0}
+    }
+    error "no clear place for the capacitors above channel $channel"
 }
 
 # width of a row of devices
@@ -328,7 +376,7 @@ proc spines {x0 nets} {
 
 set pins {}
 set tracks {}
-set quiet {vss vdd vref ibias tap ref feed load_source timer}
+set quiet {vss vdd vref ibias tap ref feed load_source timer replica_full}
 
 # NMOS loads, interdigitated with the cross-coupled pair
 set loads [list \
@@ -382,14 +430,32 @@ set gain [list \
     [list m14 pfet_01v8_lvt $size(m14) vdd uv out vdd] \
     [list m13 nfet_01v8_lvt $size(m13) vss uv out vss]]
 
-# power-up hold
+# power-up hold, its timer and output inverters
 set hold [list \
-    [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd] \
     [list md pfet_01v8_lvt $size(md) vdd timer vdd vdd] \
-    [list mu pfet_01v8_lvt $size(mu) vdd uv timer vdd] \
+    [list mu pfet_01v8_lvt $size(mu) vdd uv released vdd] \
+    [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd] \
     [list mip pfet_01v8_lvt $size(mip) vdd hold timer vdd] \
+    [list mbp pfet_01v8_lvt $size(mbp) vdd released hold vdd] \
+    [list mr nfet_01v8_lvt $size(mr) vss timer waiting vss] \
     [list min nfet_01v8 $size(min) vss hold timer vss] \
+    [list mbn nfet_01v8_lvt $size(mbn) vss released hold vss] \
     [list mh nfet_01v8_lvt $size(mh) vss out hold vss]]
+
+# hold replica, the copies below the replica channel and the diodes above it
+set replica_low [list \
+    [list mcopy pfet_01v8_lvt $size(mcopy) vdd replica_side ibias vdd] \
+    [list mref pfet_01v8_lvt $size(mref) vdd replica_full ibias vdd] \
+    [list msink nfet_01v8 $size(msink) vss replica_mirror replica_side vss] \
+    [list mtrip nfet_01v8_lvt $size(mtrip) vss ready replica_full vss] \
+    [list mwp pfet_01v8_lvt $size(mwp) vdd waiting ready vdd] \
+    [list mwn nfet_01v8 $size(mwn) vss waiting ready vss]]
+set replica_high [list \
+    [list mdiode pfet_01v8_lvt $size(mdiode) vdd replica_mirror replica_mirror vdd] \
+    [list mmirror pfet_01v8_lvt $size(mmirror) vdd ready replica_mirror vdd] \
+    [list mload nfet_01v8 $size(mload) vss replica_side replica_side vss] \
+    [list mfull nfet_01v8_lvt $size(mfull) vss replica_full replica_full vss] \
+    [list mhold_down nfet_01v8 $size(mhold_down) vss vss replica_mirror vss]]
 
 # stack the rows in facing pairs, each pair around one channel
 # The output and gain channels order their tracks by hand, so that pre lies at the edge beside vss,
@@ -413,15 +479,24 @@ foreach pin $pins {
 # align the gain row's right end with the rows below
 set y [row gain down [clear_start gain $gain [expr {max(0, $right - [row_width $gain])}]] $gain_bottom $gain]
 set y [row hold up 0 [expr {$y + $well_gap}] $hold]
-set y [tracks hold $y [interleave [nets_of $hold]]]
+
+# the capacitors' nets take the top tracks of the hold channel, vss highest
+set y [tracks hold $y {ibias out vdd uv hold waiting timer released vss}]
 set hold_top $y
 
-# place the timer capacitor above the hold channel past the hold row's pins, its own pins down in the channel
-set hold_right 0
-foreach pin $pins {
-    if {[lindex $pin 0] eq "hold"} {set hold_right [expr {max($hold_right, [lindex $pin 2])}]}
-}
-capacitor hold ct $size(ct) timer vss [expr {$hold_right + 300}] [expr {$hold_top + 500}]
+# place the timer and hold-down capacitors side by side above the hold channel, clear of the row's pins
+lassign [cap_extent $size(ct)] ct_width ct_height
+lassign [cap_extent $size(cb)] cb_width cb_height
+set cb_offset [expr {$ct_width + 800}]
+set cap_x [clear_caps hold [list timer 136 vss [expr {$ct_width + 40}] \
+    released [expr {$cb_offset + 136}] vss [expr {$cb_offset + $cb_width + 40}]]]
+capacitor hold ct $size(ct) timer vss $cap_x [expr {$hold_top + 500}]
+capacitor hold cb $size(cb) released vss [expr {$cap_x + $cb_offset}] [expr {$hold_top + 500}]
+
+# the replica rows around their own channel above the capacitors
+set y [row replica up 0 [expr {$hold_top + 500 + max($ct_height, $cb_height) + $well_gap}] $replica_low]
+set y [tracks replica $y [interleave [nets_of $replica_low $replica_high]]]
+set y [row replica down [clear_start replica $replica_high] $y $replica_high]
 foreach pin $pins {
     set right [expr {max($right, [lindex $pin 2])}]
 }
@@ -432,7 +507,7 @@ foreach item $tracks {
     incr count([lindex $item 1])
 }
 set shared {}
-foreach net {side1 tap side2 ref source ibias vdd vss out uv pre mirror feed vref load_source timer hold} {
+foreach net {side1 tap side2 ref source ibias vdd vss out uv pre mirror feed vref load_source timer hold released waiting ready replica_side replica_mirror replica_full} {
     if {[info exists count($net)] && $count($net) > 1} {lappend shared $net}
 }
 
@@ -441,7 +516,7 @@ array set spine [spines [expr {$right + $spine_gap}] $shared]
 
 # label the ports on their spines, or on their one track
 set index 1
-foreach net {vdd vss tap ref vref ibias uv} {
+foreach net {vdd vss tap ref vref ibias uv hold} {
     set y {}
     foreach item $tracks {
         lassign $item channel name track
