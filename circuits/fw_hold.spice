@@ -11,7 +11,7 @@ XMload replica_side replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 nf=1
 
 * replica of the output mirror, M4 copied at half the side current into a PMOS diode 1.6 times denser than M9
 XMsink replica_mirror replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdiode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdiode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica_mirror gate capacitor to vss
 * The gates of Mdiode and Mmirror couple replica_mirror to vdd, and a falling vdd took it to -0.13 V.
@@ -24,8 +24,12 @@ XMfull replica_full replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.
 
 * ready rises once the replica's mirror current beats half the reference current
 * A fast vdd ramp can raise it before the replica has settled, which only starts the count at full vdd.
-XMmirror ready replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtrip ready replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMmirror ready replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrip ready replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ready gate capacitor to vss
+* Mmirror and the gate of Mwp couple ready to vdd, and at fs 27 C a falling vdd took it to -0.10 V.
+XMready_down vss ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * waiting, high until ready, a narrow PMOS for its leakage at ff 70 C
 XMwp waiting ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -22,12 +22,13 @@ set size(m14) {1 2 1}
 set size(mcopy) {2 10 1}
 set size(mload) {0.42 7 1}
 set size(msink) {0.42 14 1}
-set size(mdiode) {0.42 12 1}
+set size(mdiode) {0.42 10 1}
 set size(mhold_down) {5 5 1}
 set size(mref) {1 10 1}
 set size(mfull) {0.42 3.5 1}
-set size(mmirror) {0.42 12 1}
-set size(mtrip) {0.42 7 1}
+set size(mmirror) {0.42 10 1}
+set size(mtrip) {0.42 8 1}
+set size(mready_down) {2 1 1}
 set size(mwp) {0.42 2 1}
 set size(mwn) {1 1 1}
 set size(mc) {7 6 1}
@@ -442,20 +443,21 @@ set hold [list \
     [list mbn nfet_01v8_lvt $size(mbn) vss released hold vss] \
     [list mh nfet_01v8_lvt $size(mh) vss out hold vss]]
 
-# hold replica, the copies below the replica channel and the diodes above it
+# hold replica, the copies below the replica channel and the diodes above it, in the order that lets the upper row start at the left
 set replica_low [list \
     [list mcopy pfet_01v8_lvt $size(mcopy) vdd replica_side ibias vdd] \
     [list mref pfet_01v8_lvt $size(mref) vdd replica_full ibias vdd] \
     [list msink nfet_01v8 $size(msink) vss replica_mirror replica_side vss] \
     [list mtrip nfet_01v8_lvt $size(mtrip) vss ready replica_full vss] \
     [list mwp pfet_01v8_lvt $size(mwp) vdd waiting ready vdd] \
-    [list mwn nfet_01v8 $size(mwn) vss waiting ready vss]]
+    [list mwn nfet_01v8 $size(mwn) vss waiting ready vss] \
+    [list mready_down nfet_01v8 $size(mready_down) vss vss ready vss]]
 set replica_high [list \
-    [list mdiode pfet_01v8_lvt $size(mdiode) vdd replica_mirror replica_mirror vdd] \
-    [list mmirror pfet_01v8_lvt $size(mmirror) vdd ready replica_mirror vdd] \
-    [list mload nfet_01v8 $size(mload) vss replica_side replica_side vss] \
     [list mfull nfet_01v8_lvt $size(mfull) vss replica_full replica_full vss] \
-    [list mhold_down nfet_01v8 $size(mhold_down) vss vss replica_mirror vss]]
+    [list mdiode pfet_01v8_lvt $size(mdiode) vdd replica_mirror replica_mirror vdd] \
+    [list mhold_down nfet_01v8 $size(mhold_down) vss vss replica_mirror vss] \
+    [list mmirror pfet_01v8_lvt $size(mmirror) vdd ready replica_mirror vdd] \
+    [list mload nfet_01v8 $size(mload) vss replica_side replica_side vss]]
 
 # stack the rows in facing pairs, each pair around one channel
 # The output and gain channels order their tracks by hand, so that pre lies at the edge beside vss,
