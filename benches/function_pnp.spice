@@ -2,13 +2,16 @@
 .include benches/frame.spice
 .include circuits/fw_core.spice
 .include circuits/fw_divider.spice
+.include circuits/fw_deglitch.spice
 .include benches/function_run.spice
 
-* monitor as its two blocks
+* monitor as its three blocks
 * The core is a direct instance here, so that its inner source node is reached on the extracted netlist too.
 rvstor vstor_source vstor 1k
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv fw_core
+xcore vdd 0 tap ref vref ibias uv hold fw_core
+xdg vdd 0 vref ibias hold uv uvd fw_deglitch
+cuvd uvd 0 20f
 
 * vertical PNP of each input side, emitter at the source node, base at the well
 * Eight devices a side match the emitter perimeter of the pair halves' source junctions.

@@ -304,12 +304,19 @@ def measure_pnp(plots, states=5):
     return figures
 
 
+def deglitch_delay(plot, window, edge):
+    """Time in us from the uv edge to the uvd edge, each through half VDD, inside a window."""
+    mask = window_mask(plot, window)
+    answered = one_crossing(plot, mask, "uvd", plot["vdd"] / 2, edge)
+    return (answered - uv_edge(plot, mask, edge)) * 1e6
+
+
 def measure_function(plots):
-    """1 when uv is right in every phase with one edge per crossing, and VSTOR at each ramp's edge."""
+    """1 when uv and uvd are right in every phase with one edge per crossing, and the trips and deglitch times."""
     problems = [problem for plot in plots for problem in node_problems(plot)] + bias_problems(plots[0])
     if problems:
         raise MeasureError("state check failed: " + "; ".join(problems[:4]))
-    faults = output_problems(plots[0])
+    faults = output_problems(plots[0]) + output_problems(plots[0], uv="uvd", expect="mark_uvd")
     for fault in faults:
         print(f"function fault: {fault}")
     figures = {"works": 0 if faults else 1}
@@ -318,6 +325,42 @@ def measure_function(plots):
     if not faults:
         figures["falling_vstor"] = trip_at(plots[0], 1, "rise")
         figures["rising_vstor"] = trip_at(plots[0], 2, "fall")
+        figures["deglitch_rise"] = deglitch_delay(plots[0], 1, "rise")
+        figures["deglitch_fall"] = deglitch_delay(plots[0], 2, "fall")
+    return figures
+
+
+def edges_through(time, values, level):
+    """Every crossing of values through level, in time order, as (time, edge) pairs."""
+    found = [(float(when), "rise") for when in crossings(time, values, level, "rise")]
+    found += [(float(when), "fall") for when in crossings(time, values, level, "fall")]
+    return sorted(found)
+
+
+def measure_dip(plots):
+    """uvd against a 40 us and a 1 ms VSTOR dip: no edge for the short one, one pulse for the long one."""
+    require_valid(plots)
+    plot = plots[0]
+    faults = output_problems(plot, uv="uvd", expect="mark_uvd")
+    figures = {}
+    for number, name in ((1, "short"), (2, "long")):
+        mask = window_mask(plot, number)
+        time, half = plot["time"][mask], plot["vdd"][mask] / 2
+        uv = edges_through(time, plot["uv"][mask] - half, 0.0)
+        uvd = edges_through(time, plot["uvd"][mask] - half, 0.0)
+        if [edge for _, edge in uv] != ["rise", "fall"]:
+            faults.append(f"{name} dip: uv edges {[edge for _, edge in uv]}, not one pulse")
+        elif name == "short":
+            figures["uv_high_time"] = (uv[1][0] - uv[0][0]) * 1e6
+        expected = [] if name == "short" else ["rise", "fall"]
+        if [edge for _, edge in uvd] != expected:
+            faults.append(f"{name} dip: uvd edges {[edge for _, edge in uvd]}, not {expected}")
+        figures[f"{name}_uvd_edges"] = len(uvd)
+        figures[f"{name}_works"] = 0 if any(fault.startswith(name) for fault in faults) else 1
+    for fault in faults:
+        print(f"dip fault: {fault}")
+    if any(not fault.startswith(("short", "long")) for fault in faults):
+        figures["short_works"] = figures["long_works"] = 0
     return figures
 
 
@@ -357,20 +400,20 @@ def measure_headroom(plots):
 POWERED = 0.5
 
 
-def startup_faults(plot):
-    """Samples of one power-up run where uv reads a good rail below the trip, or is not low where due."""
-    time, marker, supply, output = plot["time"], plot["mark_expect"], plot["vdd"], plot["uv"]
+def startup_faults(plot, output="uv"):
+    """Samples of one power-up run where an output reads a good rail below the trip, or is not low where due."""
+    time, marker, supply, values = plot["time"], plot["mark_expect"], plot["vdd"], plot[output]
     settled = marked(marker, LOW)
     weak = settled & (plot["ibias"] < VB_MIN)
     if np.any(weak):
         raise MeasureError(f"state check failed: ibias below {VB_MIN} V at {time[np.argmax(weak)]:.6g} s")
     faults = []
-    good_rail = marked(marker, HIGH) & (supply >= POWERED) & (output < supply / 2)
+    good_rail = marked(marker, HIGH) & (supply >= POWERED) & (values < supply / 2)
     if np.any(good_rail):
-        faults.append(f"uv reads a good rail at {time[np.argmax(good_rail)]:.6g} s")
-    not_low = settled & (output > LEVEL_MARGIN * supply)
+        faults.append(f"{output} reads a good rail at {time[np.argmax(good_rail)]:.6g} s")
+    not_low = settled & (values > LEVEL_MARGIN * supply)
     if np.any(not_low):
-        faults.append(f"uv not low at {time[np.argmax(not_low)]:.6g} s")
+        faults.append(f"{output} not low at {time[np.argmax(not_low)]:.6g} s")
     return faults
 
 
@@ -400,7 +443,7 @@ STARTUP_RUNS = ("VSTOR 1.8 V", "VSTOR 1.15 V", "VSTOR 0 V", "dropout at VSTOR 1.
 
 
 def measure_startup(plots):
-    """1 when every power-up run is right; startup_time from the first run."""
+    """1 when uv and uvd are right in every power-up run; startup_time from the first run."""
     runs = len(STARTUP_RUNS)
     if len(plots) != 2 * runs:
         raise MeasureError(f"the startup record holds {len(plots)} plots, not {2 * runs}")
@@ -412,7 +455,8 @@ def measure_startup(plots):
         if not (np.any(marked(plot["mark_expect"], LOW)) or np.any(marked(plot["mark_expect"], HIGH))):
             raise MeasureError(f"{plot.name}: no phase with an expected output level")
     figures = {"startup_time": startup_time(records[0])}
-    faults = [f"{name}: {fault}" for plot, name in zip(records, STARTUP_RUNS) for fault in startup_faults(plot)]
+    faults = [f"{name}: {fault}" for plot, name in zip(records, STARTUP_RUNS)
+              for output in ("uv", "uvd") for fault in startup_faults(plot, output)]
     for fault in faults:
         print(f"startup fault, {fault}")
     figures["works"] = 0 if faults else 1
@@ -463,15 +507,15 @@ def measure_divider(plots, vdd_min=0.4, vstor_min=1.0):
     return figures
 
 
-def ripple_run(plot, half="half_supply"):
-    """Faults of a ripple run and its uv edges through the DC half supply, by window."""
-    time, marker, output, middle = plot["time"], plot["mark_expect"], plot["uv"], plot[half]
+def ripple_run(plot, output="uv", half="half_supply"):
+    """Faults of a ripple run and the output's edges through the DC half supply, by window."""
+    time, marker, values, middle = plot["time"], plot["mark_expect"], plot[output], plot[half]
     faults = []
-    wrong_low = marked(marker, LOW) & (output > 2 * LEVEL_MARGIN * middle)
-    wrong_high = marked(marker, HIGH) & (output < 2 * (1 - LEVEL_MARGIN) * middle)
+    wrong_low = marked(marker, LOW) & (values > 2 * LEVEL_MARGIN * middle)
+    wrong_high = marked(marker, HIGH) & (values < 2 * (1 - LEVEL_MARGIN) * middle)
     for wrong, level in ((wrong_low, "low"), (wrong_high, "high")):
         if np.any(wrong):
-            faults.append(f"uv not {level} at {time[np.argmax(wrong)]:.6g} s")
+            faults.append(f"{output} not {level} at {time[np.argmax(wrong)]:.6g} s")
 
     # count edges in each one-edge span, named by its window number
     edges = {}
@@ -480,19 +524,19 @@ def ripple_run(plot, half="half_supply"):
         number = int(round(float(np.median(plot["mark_window"][window]))))
         if number < 1 or number in edges:
             raise MeasureError(f"one-edge span at {time[first]:.6g} s has no window of its own")
-        offset = output[window] - middle[window]
+        offset = values[window] - middle[window]
         found = np.sort(np.concatenate((crossings(time[window], offset, 0.0, "rise"),
                                         crossings(time[window], offset, 0.0, "fall"))))
         edges[number] = found
         if len(found) != 1:
-            faults.append(f"window {number}: {len(found)} edges")
+            faults.append(f"{output} window {number}: {len(found)} edges")
     if sorted(edges) != [1, 2]:
         raise MeasureError(f"windows {sorted(edges)}, not 1 and 2")
     return faults, edges
 
 
 def measure_ripple(plots):
-    """1 when the ripple run has one uv edge in each window and right levels elsewhere."""
+    """1 when the ripple run has one uv and one uvd edge in each window and right levels elsewhere."""
     if len(plots) != 2:
         raise MeasureError(f"{len(plots)} records, not the ripple run and its nodes")
     plot = plots[0]
@@ -501,10 +545,13 @@ def measure_ripple(plots):
         raise MeasureError("state check failed: " + "; ".join(problems[:4]))
 
     faults, edges = ripple_run(plot)
-    for fault in faults:
+    deglitched_faults, deglitched = ripple_run(plot, "uvd")
+    for fault in faults + deglitched_faults:
         print(f"ripple fault: {fault}")
-    figures = {"works": 0 if faults else 1, "falling_edges": len(edges[1]), "rising_edges": len(edges[2]),
-               "most_edges": max(len(edges[1]), len(edges[2]))}
+    figures = {"works": 0 if faults or deglitched_faults else 1,
+               "falling_edges": len(edges[1]), "rising_edges": len(edges[2]),
+               "most_edges": max(len(edges[1]), len(edges[2])),
+               "uvd_most_edges": max(len(deglitched[1]), len(deglitched[2]))}
 
     # read the DC ramp, without its ripple, at the first edge of each window
     if len(edges[1]) and len(edges[2]):
@@ -582,6 +629,7 @@ MEASURES = {
     "current": (measure_current, ["current.raw", "current_nodes.raw"]),
     "pnp": (measure_pnp, ["pnp.raw", "pnp_nodes.raw"]),
     "function": (measure_function, ["function.raw", "function_nodes.raw"]),
+    "dip": (measure_dip, ["dip.raw", "dip_nodes.raw"]),
     "startup": (measure_startup, ["startup.raw", "startup_nodes.raw"]),
     "headroom": (measure_headroom, ["headroom.raw", "headroom_nodes.raw"]),
     "divider": (measure_divider, ["divider_ratio.raw"]),

@@ -23,7 +23,7 @@ DECKS = ROOT / "benches" / "model"
 MODEL_SOURCE = ROOT / "model" / "frost_warden.va"
 SHARED_FILES = (ROOT / "benches" / "frame.spice", ROOT / "benches" / "input_string.spice",
                 DECKS / "trip_ramp.spice", DECKS / "sweep_ramp.spice", DECKS / "anchor_ramps.spice")
-CORE_HEADER = ".subckt fw_core vdd vss tap ref vref ibias uv"
+CORE_HEADER = ".subckt fw_core vdd vss tap ref vref ibias uv hold"
 NGSPICE_MINUTES = 10
 
 # input span of the held-pre sweep, tap above vref with VSTOR at 1.8 V, tap ramp of 1 V/ms on VSTOR
@@ -36,6 +36,11 @@ SWEEP_RATES = (1, 3, 10, 30, 100, 300, 1e3, 3e3, 1e4)
 ANCHOR_RATES = (100, 1e3, 1e4)
 SWEEP_FALL = 1.5e-3
 SWEEP_START, SWEEP_STOP = 1.8, 1.0
+
+# deglitch capacitance at tt that the fitted currents are referred to, MIM and dg junctions, and the
+# part of the block run after the first release, when dg has settled low
+C_DEGLITCH = 0.42e-12
+DEGLITCH_FROM = 0.5e-3
 
 # static trip of the model, from a ramp slow enough that its lag moves VSTOR by microvolts
 STATIC_RATE = 0.1
@@ -261,6 +266,20 @@ def divider_block(folder, corner, c_input):
     return figures
 
 
+def deglitch_block(folder, corner):
+    """Charge and sink currents and trigger levels of the deglitch integrator, from one uv pulse."""
+    run_deck(folder, "deglitch_block.spice")
+    try:
+        plot = measure.read_raw(folder / "deglitch_block.raw")[0]
+        check_nodes("deglitch block", plot.voltages(), vb=plot["ibias"][plot["time"] >= DEGLITCH_FROM])
+        kept = plot["time"] >= DEGLITCH_FROM
+        found = fit.deglitch(plot["time"][kept], plot["dg"][kept], plot["uv"][kept], plot["uvd"][kept],
+                             corner["SIGNOFF_VDD"], C_DEGLITCH)
+    except (measure.MeasureError, fit.FitError) as error:
+        raise BenchError(f"deglitch block: {error}") from None
+    return found
+
+
 def trip_record(folder, deck, raw):
     """Falling trip, start-up time and the VDD timing of a trip-ramp run."""
     run_deck(folder, deck)
@@ -274,11 +293,13 @@ def trip_record(folder, deck, raw):
         time, supply = plot["time"][mask], plot["vdd"][mask]
         half = measure.crossings(time, supply, float(np.max(supply)) / 2, "rise")
         powered = measure.crossings(time, supply, measure.POWERED, "rise")
+        deglitched = measure.deglitch_delay(plot, 2, "rise")
     except measure.MeasureError as error:
         raise BenchError(f"{deck}: {error}") from None
     if len(half) != 1 or len(powered) != 1:
         raise BenchError(f"{deck}: VDD does not rise once through half its level and {measure.POWERED} V")
-    return {"trip": trip, "startup": startup, "powered_after_half": float(powered[0] - half[0])}
+    return {"trip": trip, "startup": startup, "powered_after_half": float(powered[0] - half[0]),
+            "deglitch_rise": deglitched}
 
 
 def compile_model(folder):
@@ -299,6 +320,14 @@ def trip_error(model_trip, transistor_trip):
         if not math.isfinite(value) or value <= 0:
             raise BenchError(f"trip of {value} V is not a VSTOR level")
     return abs(model_trip - transistor_trip) * 1e3
+
+
+def deglitch_error(model_time, transistor_time):
+    """Difference of two deglitch times in percent of the transistors'."""
+    for value in (model_time, transistor_time):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"deglitch time of {value} us is not a delay")
+    return abs(model_time - transistor_time) / transistor_time * 100
 
 
 def hysteresis(v_reference, parameters):
@@ -331,6 +360,7 @@ def fit_model(folder, corner):
     parameters.update(core_held(folder, parameters["v_threshold"], parameters["tap_balance"]))
     parameters.update(core_ramp(folder, parameters))
     parameters.update(divider_block(folder, corner, parameters["c_input"]))
+    parameters.update(deglitch_block(folder, corner))
 
     print("model bench: transistor trip", flush=True)
     transistors = trip_record(folder, "monitor_trip.spice", "monitor_trip.raw")
@@ -363,6 +393,15 @@ def model_figures(parameters, transistors, model, corner):
         "r_switch_kohm": parameters["r_switch"] * 1e-3,
         "c_tap_ff": parameters["c_tap"] * 1e15,
         "hysteresis_mv": hysteresis(corner["SIGNOFF_VREF"], parameters),
+        "deglitch_error": deglitch_error(model["deglitch_rise"], transistors["deglitch_rise"]),
+        "model_deglitch_us": model["deglitch_rise"],
+        "transistor_deglitch_us": transistors["deglitch_rise"],
+        "block_deglitch_rise_us": parameters["deglitch_rise"] * 1e6,
+        "block_deglitch_fall_us": parameters["deglitch_fall"] * 1e6,
+        "i_charge_na": parameters["i_charge"] * 1e9,
+        "i_sink_na": parameters["i_sink"] * 1e9,
+        "v_rise": parameters["v_rise"],
+        "v_fall": parameters["v_fall"],
         "model_startup_us": model["startup"],
         "transistor_startup_us": transistors["startup"],
     }

@@ -4,4 +4,7 @@
 * VSTOR through its source impedance
 rvstor vstor_source vstor 1k
 
-xdut vstor vdd 0 vref ibias uv frost_warden
+* deglitched output load
+cuvd uvd 0 20f
+
+xdut vstor vdd 0 vref ibias uv uvd frost_warden

@@ -8,7 +8,7 @@ vshape shape 0 pwl(0 0 10u 0 11u 1)
 evdd vdd 0 shape 0 {vdd}
 vvstor vstor_source 0 pwl(0 1.8 1 1.8)
 
-* expected uv (0 low, 1 high once VDD has passed 0.5 V, 0.25 free) and the window of the start-up time
+* expected uv and uvd (0 low, 1 high once VDD has passed 0.5 V, 0.25 free) and the window of the start-up time
 vexpect mark_expect 0 pwl(0 0.25 1.5m 0.25 1.501m 0 2m 0)
 vwindow mark_window 0 pwl(0 1 1 1)
 
@@ -21,7 +21,7 @@ set appendwrite
 
 * power up in 1 us at VSTOR 1.8 V, uv ends low
 tran 2u 2m 0 1u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
@@ -30,12 +30,12 @@ alter @vvstor[pwl] = [ 0 1.15 1 1.15 ]
 alter @vexpect[pwl] = [ 0 1 1 1 ]
 alter @vwindow[pwl] = [ 0 0 1 0 ]
 tran 2u 2m 0 1u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 alter @vvstor[pwl] = [ 0 0 1 0 ]
 tran 2u 2m 0 1u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
@@ -43,7 +43,7 @@ write startup_nodes.raw
 alter @vvstor[pwl] = [ 0 1.0 1 1.0 ]
 alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 1.75m 0 1.751m 1 ]
 tran 2u 3.5m 0 1u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
@@ -51,7 +51,7 @@ write startup_nodes.raw
 alter @vvstor[pwl] = [ 0 1.15 1 1.15 ]
 alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 2.1m 0 2.101m 1 ]
 tran 2u 4.1m 0 1u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
@@ -59,7 +59,7 @@ write startup_nodes.raw
 alter @vvstor[pwl] = [ 0 1.0 1 1.0 ]
 alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 1.8m 0 1.85m 1 ]
 tran 2u 3.5m 0 1u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 
@@ -68,7 +68,7 @@ alter @vvstor[pwl] = [ 0 1.35 1 1.35 ]
 alter @vshape[pwl] = [ 0 0 10u 0 10.01m 1 ]
 alter @vexpect[pwl] = [ 0 0.25 11.5m 0.25 11.501m 0 12m 0 ]
 tran 10u 12m 0 5u
-write startup.raw v(vstor) v(vdd) v(uv) v(ibias) v(mark_expect) v(mark_window)
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window)
 linearize
 write startup_nodes.raw
 .endc

@@ -1,6 +1,6 @@
 * frost-warden power-up hold
 
-.subckt fw_hold vdd vss vb out uv
+.subckt fw_hold vdd vss vb out uv hold
 
 * timer charge, vb-biased, a few nA
 XMc timer vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=12 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58

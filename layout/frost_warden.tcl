@@ -2,12 +2,21 @@
 
 # placement and wiring grid in internal units of 5 nm
 set channel_pitch 200
+set upper_pitch 180
 set wire_width 100
 set edge_gap 200
 
 # nets joined between the cells, bottom track first, and the ports in the schematic's order
 set joins {vss tap ref vref uv}
-set ports {vstor vdd vss vref ibias uv}
+set ports {vstor vdd vss vref ibias uv uvd}
+
+# nets joined between the core and the deglitch timer above it, bottom track first, with the timer's
+# name of each, and the timer's shift right so that its leftmost landing stays inside the core's left edge
+# The order keeps the core's vdd rise below the timer's vb drop, which lies 0.6 um beside it.
+set deglitch_joins {vdd vss uv hold vref ibias uvd}
+array set deglitch_label {vdd vdd vss vss uv uv hold hold vref vref ibias vb uvd uvd}
+set deglitch_shift 800
+set core_vref_rise 1000
 
 # box painting shared by the layout scripts
 source layout/shapes.tcl
@@ -153,12 +162,88 @@ foreach net $joins {
     paint_box metal3 [expr {min($cx, $dx) - $half}] [expr {$y - $half}] [expr {max($cx, $dx) + $half}] [expr {$y + $half}]
 }
 
+# place the deglitch timer above the core, past a channel of one track a joined net at a pitch of 0.9 um
+set deglitch_bottom [expr {$core_ury + $edge_gap + ([llength $deglitch_joins] + 1) * $upper_pitch}]
+box $deglitch_shift 0 $deglitch_shift 0
+getcell fw_deglitch child 0 0 parent $deglitch_shift 0
+lassign [box values] trial_llx trial_lly trial_urx trial_ury
+delete
+set deglitch_y [expr {$deglitch_bottom - $trial_lly}]
+box $deglitch_shift $deglitch_y $deglitch_shift $deglitch_y
+getcell fw_deglitch child 0 0 parent $deglitch_shift $deglitch_y
+identify xdg
+lassign [box values] deglitch_llx deglitch_lly deglitch_urx deglitch_ury
+
+# rise from the core: each hold-channel track at its tap point, and vref from its port run at the left
+set handle [open fw_core_taps.txt]
+foreach line [split [string trim [read $handle]] "\n"] {
+    lassign $line net x y
+    set rise($net) [list $x [expr {$y + $core_y}]]
+}
+close $handle
+set rise(vref) [list $core_vref_rise [lindex $core_pin(vref) 1]]
+
+# drop from the timer: each label brought up to metal4, vref stepping right, clear of the timer's vss strip
+foreach net $deglitch_joins {
+    lassign [port_of fw_deglitch $deglitch_label($net) $deglitch_shift $deglitch_y] layer x y
+    if {$net eq "ibias"} {
+        # The up_top bar crosses vb's spine at its label, so climb the spine higher, 50 um above the cell's origin,
+        # where no metal3 crosses it.
+        set climb [expr {$deglitch_y + 10000}]
+        via_at via2 $x $climb
+        paint_box metal3 [expr {$x - 50}] [expr {$climb - 50}] [expr {$x + 50}] [expr {$climb + 250}]
+        via_at via3 $x [expr {$climb + 200}]
+        set drop($net) [list $x [expr {$climb + 200}]]
+    } elseif {$net eq "vref"} {
+        set drop($net) [up_to_metal4 $layer $x $y 100]
+    } else {
+        set drop($net) [up_to_metal4 $layer $x $y]
+    }
+}
+
+# check that no rise meets a drop of another net inside the channel
+set index 0
+foreach net $deglitch_joins {
+    set upper_track($net) [expr {$core_ury + $edge_gap + ($index + 1) * $upper_pitch}]
+    incr index
+}
+foreach low $deglitch_joins {
+    foreach high $deglitch_joins {
+        if {$low eq $high || $low eq "uvd" || $upper_track($low) <= $upper_track($high)} continue
+        if {abs([lindex $rise($low) 0] - [lindex $drop($high) 0]) < $wire_width + 80} {
+            error "the $low rise meets the $high drop in the upper channel"
+        }
+    }
+}
+
+# join each net over a metal4 rise, a metal3 track and a metal4 drop; uvd goes on to the right edge later
+foreach net $deglitch_joins {
+    lassign $drop($net) dx dy
+    set y $upper_track($net)
+    paint_box metal4 [expr {$dx - $half}] $y [expr {$dx + $half}] $dy
+    via_at via3 $dx $y
+    if {$net eq "uvd"} continue
+    lassign $rise($net) rx ry
+    if {$net ne "vref"} {via_at via3 $rx $ry}
+    paint_box metal4 [expr {$rx - $half}] $ry [expr {$rx + $half}] $y
+    via_at via3 $rx $y
+    paint_box metal3 [expr {min($rx, $dx) - $half}] [expr {$y - $half}] [expr {max($rx, $dx) + $half}] [expr {$y + $half}]
+}
+
 # read the edges once every join is drawn
 select top cell
 lassign [box values] left bottom right top
 
 # run each port to the cell edge on metal4, vref and vstor to the left and the rest to the right
 foreach net $ports {
+    if {$net eq "uvd"} {
+        lassign $drop(uvd) x
+        set y $upper_track(uvd)
+        paint_box metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$right - $half}] [expr {$y + $half}]
+        via_at via3 [expr {$right - $half}] $y
+        set edge($net) [list [expr {$right - $wire_width}] $y]
+        continue
+    }
     if {$net eq "vstor"} {
         lassign $divider_pin($net) x y
     } else {

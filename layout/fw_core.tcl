@@ -441,7 +441,7 @@ array set spine [spines [expr {$right + $spine_gap}] $shared]
 
 # label the ports on their spines, or on their one track
 set index 1
-foreach net {vdd vss tap ref vref ibias uv} {
+foreach net {vdd vss tap ref vref ibias uv hold} {
     set y {}
     foreach item $tracks {
         lassign $item channel name track
@@ -460,6 +460,15 @@ foreach net {vdd vss tap ref vref ibias uv} {
     port make $index
     incr index
 }
+
+# note a tap point on each hold-channel track that the deglitch timer needs, for the macro top cell
+# The point lies 0.75 um right of the net's leftmost pin column, clear of its via, and left of the timer capacitor.
+set taps [open build/fw_core_taps.txt w]
+foreach net {vdd vss ibias uv hold} {
+    set xs [lsort -integer $reach(hold,$net)]
+    puts $taps [list $net [expr {[lindex $xs 0] + 150}] $track_y(hold,$net)]
+}
+close $taps
 
 # write the cell, its devices and the GDS under build
 select top cell

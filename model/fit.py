@@ -12,7 +12,8 @@ UNIT_COUNTS = ("n_top", "n_mid", "n_bottom")
 # parameters of the Verilog-A model, in the order of its .model card
 CARD_ORDER = UNIT_COUNTS + ("r_unit", "r_switch", "v_switch", "c_tap",
               "gm", "i_max", "v_offset", "r_out", "f_pole", "v_threshold", "v_edge",
-              "i_bias", "v_bias", "n_bias", "i_supply_high", "i_supply_low", "t_hold")
+              "i_bias", "v_bias", "n_bias", "i_supply_high", "i_supply_low", "t_hold",
+              "c_deglitch", "i_charge", "i_sink", "v_rise", "v_fall")
 
 
 class FitError(Exception):
@@ -176,6 +177,54 @@ def bias(vdd, v_ibias, v_ibias_double, temperature):
     if drop <= 0 or drop_double <= drop:
         raise FitError("bias: the diode drop does not grow with its current")
     return drop, (drop_double - drop) / (thermal * math.log(2))
+
+
+def pulse_edges(x, y, level, name):
+    """x at the rising and the falling crossing of one pulse of y through level."""
+    above = y > level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise FitError(f"{name}: {len(rises)} rising and {len(falls)} falling crossings, not one pulse")
+    found = []
+    for step in (rises[0], falls[0]):
+        share = (level - y[step]) / (y[step + 1] - y[step])
+        found.append(float(x[step] + share * (x[step + 1] - x[step])))
+    return found
+
+
+def deglitch(time, dg, uv, uvd, vdd, c_deglitch):
+    """Charge and sink currents of the deglitch integrator and its two trigger levels.
+
+    The record holds one uv pulse that is long enough for uvd to follow it, with dg settled low before it.
+    """
+    time, dg, uv, uvd = record("deglitch", time, dg, uv, uvd, least=10)
+    if vdd <= 0 or c_deglitch <= 0:
+        raise FitError("deglitch: VDD and the capacitance must be positive")
+    half = vdd / 2
+    uv_rise, uv_fall = pulse_edges(time, uv, half, "deglitch uv")
+    uvd_rise, uvd_fall = pulse_edges(time, uvd, half, "deglitch uvd")
+    if not uv_rise < uvd_rise < uv_fall < uvd_fall:
+        raise FitError("deglitch: uvd does not follow each uv edge before the next")
+
+    # trigger levels where uvd switches
+    v_rise = float(np.interp(uvd_rise, time, dg))
+    v_fall = float(np.interp(uvd_fall, time, dg))
+    if not 0 < v_fall < v_rise < vdd:
+        raise FitError(f"deglitch: trigger levels {v_rise:.3g} V rising and {v_fall:.3g} V falling out of order")
+
+    # Effective currents take dg from its level at the uv edge to the trigger level in the measured time.
+    # They carry the charge that the copy stack's inner nodes share with dg at each edge, which a slope
+    # read between the levels leaves out, so the integrator gives back the block's deglitch times.
+    start_rise = float(np.interp(uv_rise, time, dg))
+    start_fall = float(np.interp(uv_fall, time, dg))
+    if not start_rise < v_rise or not start_fall > v_fall:
+        raise FitError("deglitch: dg starts past the trigger level that it is to reach")
+    return {"c_deglitch": c_deglitch,
+            "i_charge": c_deglitch * (v_rise - start_rise) / (uvd_rise - uv_rise),
+            "i_sink": c_deglitch * (start_fall - v_fall) / (uvd_fall - uv_fall),
+            "v_rise": v_rise, "v_fall": v_fall,
+            "deglitch_rise": uvd_rise - uv_rise, "deglitch_fall": uvd_fall - uv_fall}
 
 
 def model_card(parameters, name="fw_model"):

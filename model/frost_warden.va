@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module frost_warden(vstor, vdd, vss, vref, ibias, uv);
-    inout vstor, vdd, vss, vref, ibias, uv;
-    electrical vstor, vdd, vss, vref, ibias, uv;
-    electrical tap, hyst, lag, pre, hold;
+module frost_warden(vstor, vdd, vss, vref, ibias, uv, uvd);
+    inout vstor, vdd, vss, vref, ibias, uv, uvd;
+    electrical vstor, vdd, vss, vref, ibias, uv, uvd;
+    electrical tap, hyst, lag, pre, hold, dg, latch;
 
     // divider, unit counts and one unit in ohm
     parameter integer n_top = 36 from [1:inf);
@@ -45,15 +45,25 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
     // power-up hold, time from VDD at half its level to the release of uv in s
     parameter real t_hold = 300e-6 from (0:inf);
 
+    // deglitch integrator, capacitance from vdd in F, charge and sink currents in A, trigger levels in V above vss
+    parameter real c_deglitch = 1e-12 from (0:inf);
+    parameter real i_charge = 1.5e-9 from (0:inf);
+    parameter real i_sink = 1.5e-9 from (0:inf);
+    parameter real v_rise = 0.3 from (0:inf);
+    parameter real v_fall = 0.2 from (0:inf);
+
     // rail clamp of pre, hold timer and pole node
     localparam real g_clamp = 1e-6;
     localparam real v_soft = 10e-3;
     localparam real c_hold = 1e-12;
     localparam real g_leak = 1e-12;
     localparam real r_lag = 1e6;
+    localparam real g_preset = 1e-6;
+    localparam real c_latch = 1e-12;
 
     real drive, bias_ratio, i_bias_pin, i_pre, v_pre;
     real switch_on, comparator_high, hold_on, clamp_high, clamp_low, hold_over;
+    real uv_high, trigger, latch_target, deglitched_high;
 
     analog begin
         // divider with MH across the bottom units
@@ -89,6 +99,21 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv);
         // output stage, uv high below the trip or while the hold is on
         comparator_high = 0.5 * (1 + tanh((v_pre - v_threshold) / v_edge));
         I(uv, vss) <+ (V(uv, vss) - V(vdd, vss) * (1 - (1 - comparator_high) * (1 - hold_on))) / r_drive;
+
+        // deglitch integrator on a capacitor from vdd, charged while uv is high and preset to vdd during the hold
+        uv_high = 0.5 * (1 + tanh((V(uv, vss) - 0.5 * V(vdd, vss)) / v_soft));
+        I(vdd, dg) <+ c_deglitch * ddt(V(vdd, dg));
+        I(vdd, dg) <+ i_charge * uv_high * tanh(V(vdd, dg) / v_soft) + g_preset * hold_on * V(vdd, dg);
+        I(dg, vss) <+ i_sink * (1 - uv_high) * tanh(V(dg, vss) / v_soft);
+
+        // trigger with hysteresis, its level set by its own state through a 1 us lag
+        trigger = v_fall + (v_rise - v_fall) * (1 - V(latch, vss));
+        latch_target = 0.5 * (1 + tanh((V(dg, vss) - trigger) / v_soft));
+        I(latch, vss) <+ (V(latch, vss) - latch_target) / r_lag + c_latch * ddt(V(latch, vss));
+
+        // uvd high once the trigger has fired or while the hold is on
+        deglitched_high = 1 - (1 - V(latch, vss)) * (1 - hold_on);
+        I(uvd, vss) <+ (V(uvd, vss) - V(vdd, vss) * deglitched_high) / r_drive;
 
         // VDD current between its two levels, following the preamplifier drive
         I(vdd, vss) <+ bias_ratio * (i_supply_high + (i_supply_low - i_supply_high) * 0.5 * (1 + tanh(gm * V(lag, vss) / i_max)));

@@ -275,7 +275,7 @@ def test_pnp_missing_probe_fails(tmp_path, capsys):
     assert "no vector i(vsubref)" in output
 
 
-def function_vectors(extra_edge=False):
+def function_vectors(extra_edge=False, deglitch_rise=130e-6, deglitch_fall=130e-6):
     time = np.linspace(0, 8.2e-3, 8201)
     marks = [(0, 0.25), (0.5e-3, 0), (1e-3, 0.25), (1.8e-3, 1), (2.3e-3, 0.5), (3.1e-3, 0), (3.6e-3, 0.5),
              (5.4e-3, 1), (5.9e-3, 0.5), (7.7e-3, 0)]
@@ -289,7 +289,11 @@ def function_vectors(extra_edge=False):
     window = np.zeros_like(time)
     window[(time >= 3.6e-3) & (time < 5.4e-3)] = 1
     window[(time >= 5.9e-3) & (time < 7.7e-3)] = 2
-    return step_record(time, vstor, edges, expect, window)
+    vectors = step_record(time, vstor, edges, expect, window)
+    deglitched = [(1.35e-3, 1), (2.55e-3 + deglitch_fall, 0), (4.24e-3 + deglitch_rise, 1), (7.15e-3 + deglitch_fall, 0)]
+    vectors["uvd"] = step_record(time, vstor, deglitched, expect, window)["uv"]
+    vectors["mark_uvd"] = expect.copy()
+    return vectors
 
 
 def test_function_passes_clean_record(tmp_path, capsys):
@@ -556,10 +560,11 @@ def test_divider_missing_tap_fails(tmp_path, capsys):
     assert "no vector tap" in output
 
 
-def ripple_vectors(glitches=0, supply=None, uv_extra=None, rising_glitches=0, ripple=0.0):
+def ripple_vectors(glitches=0, supply=None, uv_extra=None, rising_glitches=0, ripple=0.0, uvd_glitches=()):
     """A ripple run: uv rises at 1.5 ms (ramp at 1.235 V) and falls at 3.8 ms (ramp at 1.21 V).
 
     Each glitch is a 10 us pulse of uv through the DC half supply after the edge of its window.
+    uvd follows uv 0.1 ms late, with extra edges at the given (time, level) pairs.
     """
     time = np.linspace(0, 5e-3, 20001)
     marks = [(0, 0.25), (0.5e-3, 0), (1e-3, 0.5), (2.5e-3, 1), (3e-3, 0.5)]
@@ -582,6 +587,8 @@ def ripple_vectors(glitches=0, supply=None, uv_extra=None, rising_glitches=0, ri
     vectors = step_record(time, vstor, edges, expect, window,
                           supply=VDD if supply is None else supply,
                           extra={"half_supply": np.full_like(time, VDD / 2), "vstor_ramp": ramp})
+    deglitched = [(1.6e-3, 1)] + [(start + 0.1e-3, level) for start, level in uvd_glitches] + [(3.9e-3, 0)]
+    vectors["uvd"] = step_record(time, vstor, deglitched, expect, window)["uv"]
     if uv_extra is not None:
         vectors["uv"] = uv_extra(time, vectors["uv"])
     return vectors
@@ -618,7 +625,7 @@ def test_ripple_three_edges_fail(tmp_path, capsys):
     code, figures, output = run_ripple(tmp_path, capsys, ripple_vectors(glitches=2))
     assert code == 0 and figures["works"] == [0] and figures["most_edges"] == [3]
     assert figures["falling_edges"] == [3] and figures["rising_edges"] == [1]
-    assert "window 1: 3 edges" in output
+    assert "uv window 1: 3 edges" in output
 
 
 @pytest.mark.parametrize("first, second", [(2, 4), (4, 2)])
@@ -692,3 +699,108 @@ def test_ripple_missing_ramp_fails(tmp_path, capsys):
     code, figures, output = run_ripple(tmp_path, capsys, vectors)
     assert code != 0 and not figures
     assert "no vector vstor_ramp" in output
+
+
+def test_ripple_counts_uvd_edges(tmp_path, capsys):
+    print("one uv edge but three uvd edges in the falling window")
+    vectors = ripple_vectors(uvd_glitches=[(1.7e-3, 0), (1.72e-3, 1)])
+    code, figures, output = run_ripple(tmp_path, capsys, vectors)
+    assert code == 0 and figures["works"] == [0]
+    assert figures["most_edges"] == [1] and figures["uvd_most_edges"] == [3]
+    assert "uvd window 1: 3 edges" in output
+
+
+def test_ripple_missing_uvd_fails(tmp_path, capsys):
+    vectors = ripple_vectors()
+    del vectors["uvd"]
+    code, figures, output = run_ripple(tmp_path, capsys, vectors)
+    assert code != 0 and not figures
+    assert "no vector uvd" in output
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-6, 180e-6), (180e-6, 100e-6)])
+def test_function_deglitch_times_follow_their_edges(tmp_path, capsys, rise, fall):
+    print(f"function record with uvd {rise * 1e6:.0f} us after uv rises and {fall * 1e6:.0f} us after it falls")
+    vectors = function_vectors(deglitch_rise=rise, deglitch_fall=fall)
+    code, figures, _ = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["works"] == [1]
+    assert figures["deglitch_rise"][0] == pytest.approx(rise * 1e6, abs=1.5)
+    assert figures["deglitch_fall"][0] == pytest.approx(fall * 1e6, abs=1.5)
+
+
+def test_function_extra_uvd_edge_fails(tmp_path, capsys):
+    print("uvd pulses low inside the falling ramp's window")
+    vectors = function_vectors()
+    time = vectors["time"]
+    vectors["uvd"] = np.where((time > 4.6e-3) & (time < 4.7e-3), 0.0, vectors["uvd"])
+    code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["works"] == [0] and "deglitch_rise" not in figures
+    assert "3 edges of uvd" in output
+
+
+def test_function_missing_uvd_fails(tmp_path, capsys):
+    vectors = function_vectors()
+    del vectors["uvd"]
+    code, figures, output = run_bench(tmp_path, "function", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures
+    assert "no vector uvd" in output
+
+
+def dip_vectors(short_uvd=(), long_uvd=((2.16e-3, 1), (3.17e-3, 0)), short_uv=((1.53e-3, 1), (1.58e-3, 0))):
+    """uv pulses for 50 us in the short dip and 1.01 ms in the long one; uvd pulses only in the long one."""
+    time = np.linspace(0, 3.5e-3, 7001)
+    vstor = np.interp(time, [0, 1.5e-3, 1.501e-3, 1.54e-3, 1.541e-3, 2e-3, 2.001e-3, 3e-3, 3.001e-3, 3.5e-3],
+                      [1.3, 1.3, 1.1, 1.1, 1.3, 1.3, 1.1, 1.1, 1.3, 1.3])
+    marks = [(0, 0.25), (1.2e-3, 0), (1.5e-3, 0.25), (3.4e-3, 0)]
+    expect = np.zeros_like(time)
+    for when, level in marks:
+        expect[time >= when] = level
+    window = np.zeros_like(time)
+    window[(time >= 1.5e-3) & (time < 2e-3)] = 1
+    window[(time >= 2e-3) & (time < 3.4e-3)] = 2
+    vectors = step_record(time, vstor, list(short_uv) + [(2.03e-3, 1), (3.04e-3, 0)], expect, window)
+    vectors["uvd"] = step_record(time, vstor, list(short_uvd) + list(long_uvd), expect, window)["uv"]
+    vectors["mark_uvd"] = expect.copy()
+    return vectors
+
+
+def test_dip_known_answer(tmp_path, capsys):
+    print("uv high for 50 us in the short dip, one uvd pulse in the long dip")
+    vectors = dip_vectors()
+    code, figures, _ = run_bench(tmp_path, "dip", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["short_works"] == [1] and figures["long_works"] == [1]
+    assert figures["uv_high_time"][0] == pytest.approx(50, abs=1)
+    assert figures["short_uvd_edges"] == [0] and figures["long_uvd_edges"] == [2]
+
+
+def test_dip_uvd_edge_in_the_short_dip_fails(tmp_path, capsys):
+    print("uvd follows the short dip")
+    vectors = dip_vectors(short_uvd=((1.7e-3, 1), (1.8e-3, 0)))
+    code, figures, output = run_bench(tmp_path, "dip", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["short_works"] == [0] and figures["long_works"] == [1]
+    assert figures["short_uvd_edges"] == [2]
+
+
+@pytest.mark.parametrize("long_uvd, ends_low", [((), True), (((2.16e-3, 1), (2.5e-3, 0), (2.6e-3, 1), (3.17e-3, 0)), True),
+                                               (((2.16e-3, 1),), False)])
+def test_dip_long_dip_needs_one_pulse(tmp_path, capsys, long_uvd, ends_low):
+    print(f"uvd edges {long_uvd} in the long dip")
+    vectors = dip_vectors(long_uvd=long_uvd)
+    code, figures, output = run_bench(tmp_path, "dip", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["long_works"] == [0]
+    assert figures["short_works"] == [1 if ends_low else 0]
+
+
+def test_dip_without_a_uv_pulse_tests_nothing(tmp_path, capsys):
+    print("uv stays low through the short dip")
+    vectors = dip_vectors(short_uv=())
+    code, figures, output = run_bench(tmp_path, "dip", [vectors, nodes_of(vectors)], capsys)
+    assert code == 0 and figures["short_works"] == [0] and "uv_high_time" not in figures
+    assert "short dip: uv edges [], not one pulse" in output
+
+
+def test_dip_missing_uvd_fails(tmp_path, capsys):
+    vectors = dip_vectors()
+    del vectors["uvd"]
+    code, figures, output = run_bench(tmp_path, "dip", [vectors, nodes_of(vectors)], capsys)
+    assert code != 0 and not figures

@@ -198,7 +198,7 @@ def test_hysteresis_from_ratios():
 
 
 CORE = """* cells
-.subckt fw_core vdd vss tap ref vref ibias uv
+.subckt fw_core vdd vss tap ref vref ibias uv hold
 X1 pre side vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X2 out pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends fw_core
@@ -209,7 +209,7 @@ X2 out pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 
 def test_probe_brings_out_pre():
     probe = model_bench.probe_netlist(CORE)
-    assert probe.startswith(".subckt fw_core_probe vdd vss tap ref vref ibias uv pre\n")
+    assert probe.startswith(".subckt fw_core_probe vdd vss tap ref vref ibias uv hold pre\n")
     assert "X2 out pre vss vss" in probe
     assert probe.rstrip().endswith(".ends fw_core_probe")
     assert "fw_divider" not in probe
@@ -245,3 +245,55 @@ def test_wrdata_columns(tmp_path):
     path.write_text("0.1 1.0 0.1 2.0\n0.2 x 0.2 2.5\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.wrdata(path, 2)
+
+
+# deglitch integrator
+def deglitch_record(charge=1.5e-9, sink=1.0e-9, v_rise=0.35, v_fall=0.15, vdd=0.6, c=1e-12):
+    """dg charged from 0 V while uv is high from 0.1 ms, and sunk from VDD once uv falls at 1 ms."""
+    time = np.linspace(0, 2e-3, 20001)
+    uv = np.where((time >= 0.1e-3) & (time < 1e-3), vdd, 0.0)
+    dg = np.zeros_like(time)
+    uvd = np.zeros_like(time)
+    level, high = 0.0, False
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        level += (charge if uv[index] > 0 else -sink) * step / c
+        level = min(max(level, 0.0), vdd)
+        high = level > v_rise if not high else level > v_fall
+        dg[index], uvd[index] = level, vdd if high else 0.0
+    return time, dg, uv, uvd
+
+
+def test_deglitch_gives_back_currents_and_levels():
+    found = fit.deglitch(*deglitch_record(), vdd=0.6, c_deglitch=1e-12)
+    assert found["i_charge"] == pytest.approx(1.5e-9, rel=0.01)
+    assert found["i_sink"] == pytest.approx(1.0e-9, rel=0.01)
+    assert found["v_rise"] == pytest.approx(0.35, abs=2e-3)
+    assert found["v_fall"] == pytest.approx(0.15, abs=2e-3)
+    assert found["deglitch_rise"] == pytest.approx(0.35e-12 / 1.5e-9, rel=0.01)
+    assert found["deglitch_fall"] == pytest.approx(0.45e-12 / 1.0e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("charge, sink", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_deglitch_keeps_charge_and_sink_apart(charge, sink):
+    found = fit.deglitch(*deglitch_record(charge=charge, sink=sink), vdd=0.6, c_deglitch=1e-12)
+    assert found["i_charge"] == pytest.approx(charge, rel=0.01)
+    assert found["i_sink"] == pytest.approx(sink, rel=0.01)
+
+
+def test_deglitch_refuses_uvd_ahead_of_uv():
+    time, dg, uv, uvd = deglitch_record()
+    with pytest.raises(fit.FitError):
+        fit.deglitch(time, dg, uv, np.roll(uvd, -3000), vdd=0.6, c_deglitch=1e-12)
+
+
+def test_deglitch_refuses_swapped_levels():
+    time, dg, uv, uvd = deglitch_record()
+    with pytest.raises(fit.FitError):
+        fit.deglitch(time, 0.6 - dg, uv, uvd, vdd=0.6, c_deglitch=1e-12)
+
+
+def test_deglitch_refuses_a_short_record():
+    time, dg, uv, uvd = deglitch_record()
+    with pytest.raises(fit.FitError):
+        fit.deglitch(time[:5], dg[:5], uv[:5], uvd[:5], vdd=0.6, c_deglitch=1e-12)

@@ -13,8 +13,11 @@ from test_measure import write_raw  # noqa: E402
 VDD = 0.54
 
 
-def power_up(release=300e-6, expect=measure.HIGH, dip=None, low_at_end=False, length=2e-3):
-    """One cold 1 us power-up run: uv follows VDD and falls at release after VDD passes 0.5 V."""
+def power_up(release=300e-6, expect=measure.HIGH, dip=None, low_at_end=False, length=2e-3, uvd_dip=False):
+    """One cold 1 us power-up run: uv follows VDD and falls at release after VDD passes 0.5 V.
+
+    uvd falls 130 us after uv, and takes the dip too when uvd_dip is set.
+    """
     time = np.linspace(0, length, 20001)
     vdd = np.interp(time, [0, 10e-6, 11e-6, length], [0, 0, VDD, VDD])
     powered = 10e-6 + 0.5 / VDD * 1e-6
@@ -27,7 +30,10 @@ def power_up(release=300e-6, expect=measure.HIGH, dip=None, low_at_end=False, le
         marker = np.where(time >= length - 0.5e-3, measure.LOW, 0.25)
     else:
         marker = np.full_like(time, expect)
-    return {"time": time, "vstor": np.full_like(time, 1.2), "vdd": vdd, "uv": uv,
+    uvd = np.where(time >= powered + release + 130e-6, 0.0, vdd) if release is not None else vdd.copy()
+    if dip is not None and uvd_dip:
+        uvd = np.where((time >= dip[0]) & (time < dip[1]), 0.0, uvd)
+    return {"time": time, "vstor": np.full_like(time, 1.2), "vdd": vdd, "uv": uv, "uvd": uvd,
             "ibias": np.where(vdd > 0.3, 0.12, 0.0), "mark_expect": marker,
             "mark_window": np.ones_like(time)}
 
@@ -110,3 +116,31 @@ def test_unphysical_node_fails(tmp_path, capsys):
     code, figures, output = measure_runs(tmp_path, capsys, runs, nodes)
     assert code != 0 and not figures
     assert "spans" in output
+
+
+def test_good_uvd_after_half_volt_fails(tmp_path, capsys):
+    print("uvd low for 5 us below the trip while uv stays high")
+    runs = good_runs()
+    runs[4] = power_up(release=None)
+    runs[4]["uvd"] = np.where((runs[4]["time"] > 100e-6) & (runs[4]["time"] < 105e-6), 0.0, runs[4]["uvd"])
+    code, figures, output = measure_runs(tmp_path, capsys, runs)
+    assert code == 0 and figures["works"] == 0
+    assert "uvd reads a good rail" in output and "uv reads a good rail" not in output
+
+
+def test_uvd_not_low_at_end_fails(tmp_path, capsys):
+    print("uvd still high at the end of the 1.8 V power-up")
+    runs = good_runs()
+    runs[0]["uvd"] = runs[0]["vdd"].copy()
+    code, figures, output = measure_runs(tmp_path, capsys, runs)
+    assert code == 0 and figures["works"] == 0
+    assert "VSTOR 1.8 V: uvd not low" in output
+
+
+def test_missing_uvd_fails(tmp_path, capsys):
+    runs = good_runs()
+    for run in runs:
+        del run["uvd"]
+    code, figures, output = measure_runs(tmp_path, capsys, runs)
+    assert code != 0 and not figures
+    assert "no vector uvd" in output

@@ -8,7 +8,7 @@ pre_osdi model.osdi
 .include params.spice
 .include sweep_ramp.spice
 
-nmodel vstor vdd 0 vref ibias uv fw_model
+nmodel vstor vdd 0 vref ibias uv uvd fw_model
 
 .control
 set num_threads=1
