@@ -465,7 +465,7 @@ STARTUP_RUNS = ("VSTOR 1.8 V", "VSTOR 1.15 V", "VSTOR 0 V", "dropout at VSTOR 1.
 
 
 def measure_startup(plots):
-    """1 when uv and uvd are right in every power-up run; startup_time from the first run, valid_vdd over the runs below the trip."""
+    """works and uvd_works, 1 when uv and uvd are right in every power-up run; startup_time from the first run, valid_vdd over the runs below the trip."""
     runs = len(STARTUP_RUNS)
     if len(plots) != 2 * runs:
         raise MeasureError(f"the startup record holds {len(plots)} plots, not {2 * runs}")
@@ -477,11 +477,11 @@ def measure_startup(plots):
         if not (np.any(marked(plot["mark_expect"], LOW)) or np.any(marked(plot["mark_expect"], HIGH))):
             raise MeasureError(f"{plot.name}: no phase with an expected output level")
     figures = {"startup_time": startup_time(records[0])}
-    faults = [f"{name}: {fault}" for plot, name in zip(records, STARTUP_RUNS)
-              for output in ("uv", "uvd") for fault in startup_faults(plot, output)]
-    for fault in faults:
-        print(f"startup fault, {fault}")
-    figures["works"] = 0 if faults else 1
+    for output, figure in (("uv", "works"), ("uvd", "uvd_works")):
+        faults = [f"{name}: {fault}" for plot, name in zip(records, STARTUP_RUNS) for fault in startup_faults(plot, output)]
+        for fault in faults:
+            print(f"startup fault, {fault}")
+        figures[figure] = 0 if faults else 1
     figures["valid_vdd"] = max(good_rail_vdd(plot) for plot in records)
     return figures
 

@@ -57,6 +57,11 @@ XMns sink_drain mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 
 XMsh sink_mid hold_n sink_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsu dg uv_n sink_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* sink_mid gate capacitor to vss
+* Both switch gates fall together when the hold takes over on a VDD return, and they pulled the floating sink_mid
+* to -0.125 V at ss on the extracted macro. 6 um2 of gate here holds it closer to vss; L 3 also sets the pin spacing in the drawn row.
+XMsm vss sink_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * integrating capacitor
 * The bottom plate is on vss, so that a VDD dropout with dg low leaves dg at ground. With it on vdd, dg went
 * to -0.37 V on a dropout at ss. The preset lifts dg to VDD during the hold, while Mf holds uvd high.

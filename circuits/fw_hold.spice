@@ -6,25 +6,25 @@
 
 * replica of the pair branch, 0.36 nA at tt, a vb copy into an NMOS diode four times denser than M3,
 * so that it runs out of drain-source voltage at a higher VDD than the pair does
-XMcopy replica_side vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMload replica_side replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcopy replica_side vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMload replica_side replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica of the output mirror, M4 copied at half the side current into a PMOS diode 1.6 times denser than M9
-XMsink replica_mirror replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdiode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsink replica_mirror replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdiode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica_mirror gate capacitor to vss
 * The gates of Mdiode and Mmirror couple replica_mirror to vdd, and a falling vdd took it to -0.13 V.
 * This NMOS, in accumulation below 0 V, holds it above -0.1 V.
-XMhold_down vss replica_mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMhold_down vss replica_mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * reference copy, 0.18 nA at tt, with full headroom into a low-threshold diode
-XMref replica_full vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref replica_full vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfull replica_full replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ready rises once the replica's mirror current beats half the reference current
 * A fast vdd ramp can raise it before the replica has settled, which only starts the count at full vdd.
-XMmirror ready replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMmirror ready replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtrip ready replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ready gate capacitor to vss
@@ -49,7 +49,10 @@ XMr timer waiting vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=
 XMd timer vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * hold inverter, standard NMOS for a high threshold, so that a timer left partly charged still holds
-XMip hold timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mip is wide so that hold rises early on a VDD return after a short dropout, when the timer still holds
+* about 0.15 V and gives it only VDD less that of gate drive; at W 2 uv reached 0.9 VDD 3 us after VDD was back
+* at ss 0 C on the extracted macro, at W 16 as VDD arrives. Off, it leaks into a hold that Min holds low.
+XMip hold timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMin hold timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * released, low while holding, a weak PMOS for a low threshold

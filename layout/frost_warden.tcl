@@ -16,7 +16,6 @@ set ports {vstor vdd vss vref ibias uv uvd}
 set deglitch_joins {vdd vss uv hold vref ibias uvd}
 array set deglitch_label {vdd vdd vss vss uv uv hold hold vref vref ibias vb uvd uvd}
 set deglitch_shift 800
-set core_vref_rise 1000
 
 # box painting shared by the layout scripts
 source layout/shapes.tcl
@@ -174,13 +173,18 @@ getcell fw_deglitch child 0 0 parent $deglitch_shift $deglitch_y
 identify xdg
 lassign [box values] deglitch_llx deglitch_lly deglitch_urx deglitch_ury
 
-# rise from the core: each hold-channel track at its tap point, and vref from its port run at the left
+# rise from the core: each hold-channel track at its tap point, and vref from its port run
 set handle [open fw_core_taps.txt]
 foreach line [split [string trim [read $handle]] "\n"] {
     lassign $line net x y
     set rise($net) [list $x [expr {$y + $core_y}]]
 }
 close $handle
+# vref rises from its port run one pitch right of the last tap, clear of the core's capacitors
+set core_vref_rise 0
+foreach net {vdd vss ibias uv hold} {
+    set core_vref_rise [expr {max($core_vref_rise, [lindex $rise($net) 0] + $upper_pitch)}]
+}
 set rise(vref) [list $core_vref_rise [lindex $core_pin(vref) 1]]
 
 # drop from the timer: each label brought up to metal4, vref stepping right, clear of the timer's vss strip

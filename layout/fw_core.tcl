@@ -19,14 +19,14 @@ set size(m12s) {72 4 3}
 set size(m12) {71.25 4.75 3}
 set size(m13) {1 0.5 1}
 set size(m14) {1 2 1}
-set size(mcopy) {2 10 1}
-set size(mload) {0.42 7 1}
-set size(msink) {0.42 14 1}
-set size(mdiode) {0.42 10 1}
-set size(mhold_down) {5 5 1}
-set size(mref) {1 10 1}
+set size(mcopy) {4 10 1}
+set size(mload) {0.42 3.5 1}
+set size(msink) {0.42 7 1}
+set size(mdiode) {0.42 5 1}
+set size(mhold_down) {3 3 1}
+set size(mref) {2 10 1}
 set size(mfull) {0.42 3.5 1}
-set size(mmirror) {0.42 10 1}
+set size(mmirror) {0.42 5 1}
 set size(mtrip) {0.42 8 1}
 set size(mready_down) {2 1 1}
 set size(mwp) {0.42 2 1}
@@ -34,7 +34,7 @@ set size(mwn) {1 1 1}
 set size(mc) {7 6 1}
 set size(mr) {2 0.5 1}
 set size(md) {40 1 4}
-set size(mip) {2 1 1}
+set size(mip) {16 1 2}
 set size(min) {1 2 1}
 set size(mbp) {0.42 2 1}
 set size(mbn) {2 0.5 1}
@@ -539,11 +539,18 @@ foreach net {vdd vss tap ref vref ibias uv hold} {
 }
 
 # note a tap point on each hold-channel track that the deglitch timer needs, for the macro top cell
-# The point lies 0.75 um right of the net's leftmost pin column, clear of its via, and left of the timer capacitor.
+# The points lie right of both capacitors, whose metal4 a rise from further left would meet, one a 0.9 um pitch
+# apart. A track without a spine ends at its last pin, so it is drawn out past its point.
+set tap_x [expr {$cap_x + $cb_offset + $cb_width + 300}]
 set taps [open build/fw_core_taps.txt w]
 foreach net {vdd vss ibias uv hold} {
-    set xs [lsort -integer $reach(hold,$net)]
-    puts $taps [list $net [expr {[lindex $xs 0] + 150}] $track_y(hold,$net)]
+    set y $track_y(hold,$net)
+    set last [lindex [lsort -integer $reach(hold,$net)] end]
+    if {![info exists spine($net)] && $last < $tap_x + 100} {
+        paint_box metal3 $last [expr {$y - $track_width / 2}] [expr {$tap_x + 100}] [expr {$y + $track_width / 2}]
+    }
+    puts $taps [list $net $tap_x $y]
+    incr tap_x 180
 }
 close $taps
 

@@ -16,6 +16,7 @@ set size(mnd) {2 2}
 set size(mns) {2 2}
 set size(msh) {1 0.5}
 set size(msu) {1 0.5}
+set size(msm) {2 3}
 set size(mp1) {0.42 2}
 set size(mpc) {0.42 1}
 set size(mp2) {0.42 4}
@@ -51,6 +52,7 @@ set small {
     {mp2 pfet preset_mid dg hold_n}
     {msu nfet dg sink_mid uv_n}
     {msh nfet sink_mid sink_drain hold_n}
+    {msm nfet vss vss sink_mid}
     {mns nfet sink_drain vss mirror}
     {mnd nfet vss mirror mirror}
     {mt1 nfet vss trigger_mid dg}

@@ -88,7 +88,7 @@ def test_startup_time_known_answer(tmp_path, capsys, release):
     print(f"startup record released {release * 1e6:.0f} us after VDD passes 0.5 V")
     code, figures, _ = measure_runs(tmp_path, capsys, good_runs(release))
     assert code == 0
-    assert figures["works"] == 1
+    assert figures["works"] == 1 and figures["uvd_works"] == 1
     assert figures["startup_time"] == pytest.approx(release * 1e6, abs=1.0)
     assert figures["valid_vdd"] == 0
 
@@ -145,7 +145,7 @@ def test_good_rail_after_half_volt_fails(tmp_path, capsys):
     runs = good_runs()
     runs[2] = power_up(release=None, dip=(100e-6, 105e-6))
     code, figures, output = measure_runs(tmp_path, capsys, runs)
-    assert code == 0 and figures["works"] == 0
+    assert code == 0 and figures["works"] == 0 and figures["uvd_works"] == 1
     assert "VSTOR 0 V: uv reads a good rail" in output
     assert figures["valid_vdd"] == pytest.approx(VDD)
 
@@ -214,7 +214,7 @@ def test_good_uvd_after_half_volt_fails(tmp_path, capsys):
     runs[4] = power_up(release=None)
     runs[4]["uvd"] = np.where((runs[4]["time"] > 100e-6) & (runs[4]["time"] < 105e-6), 0.0, runs[4]["uvd"])
     code, figures, output = measure_runs(tmp_path, capsys, runs)
-    assert code == 0 and figures["works"] == 0
+    assert code == 0 and figures["works"] == 1 and figures["uvd_works"] == 0
     assert "uvd reads a good rail" in output and "uv reads a good rail" not in output
 
 
@@ -223,7 +223,7 @@ def test_uvd_not_low_at_end_fails(tmp_path, capsys):
     runs = good_runs()
     runs[0]["uvd"] = runs[0]["vdd"].copy()
     code, figures, output = measure_runs(tmp_path, capsys, runs)
-    assert code == 0 and figures["works"] == 0
+    assert code == 0 and figures["works"] == 1 and figures["uvd_works"] == 0
     assert "VSTOR 1.8 V: uvd not low" in output
 
 
