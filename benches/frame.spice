@@ -1,10 +1,12 @@
 * Bench frame around frost_warden
 
-* gear integration at a tenfold tighter relative tolerance
-* With the default trapezoidal rule, some mismatch samples of the function bench at ss on the extracted macro jumped
-* to a non-physical solution as the hold came back on a VDD return (uv at 0.8 V over a VDD of 0.49 V, ibias at 2
-* to 9 V). Gear alone left two of 30, reltol 1e-4 alone one of two; both together cleared both.
-.option method=gear reltol=1e-4 trtol=1
+* gear integration at tighter tolerances
+* With the default trapezoidal rule and tolerances, the function bench at ss on the extracted leaves jumped to
+* non-physical solutions in some mismatch samples, as the hold came back on a VDD return or at a uv edge (uv at
+* 0.8 V over a VDD of 0.49 V, ibias at 2 to 9 V, a body node at -1.9 V). Gear alone, reltol 1e-4 alone, and the
+* two together each left one or two such samples, and adding trtol 1 made the trip bench jump at tt. These
+* options passed all five decks that had jumped: samples 1, 14, 22 and 28 of that run and the trip bench at tt.
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7
 
 * reference through its source impedance
 vvrefsrc vref_source 0 {vref}

@@ -9,7 +9,7 @@
 * The core is a direct instance here, so that its inner source node is reached on the extracted netlist too.
 rvstor vstor_source vstor 1k
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv hold fw_core
+xcore vdd 0 tap ref vref ibias uv hold uvd fw_core
 xdg vdd 0 vref ibias hold uv uvd fw_deglitch
 cuvd uvd 0 20f
 

@@ -23,7 +23,7 @@ DECKS = ROOT / "benches" / "model"
 MODEL_SOURCE = ROOT / "model" / "frost_warden.va"
 SHARED_FILES = (ROOT / "benches" / "frame.spice", ROOT / "benches" / "input_string.spice",
                 DECKS / "trip_ramp.spice", DECKS / "sweep_ramp.spice", DECKS / "anchor_ramps.spice")
-CORE_HEADER = ".subckt fw_core vdd vss tap ref vref ibias uv hold"
+CORE_HEADER = ".subckt fw_core vdd vss tap ref vref ibias uv hold uvd"
 NGSPICE_MINUTES = 10
 
 # input span of the held-pre sweep, tap above vref with VSTOR at 1.8 V, tap ramp of 1 V/ms on VSTOR
@@ -67,7 +67,7 @@ def environment():
 
 
 def probe_netlist(text):
-    """A copy of fw_core with pre brought out as a ninth port."""
+    """A copy of fw_core with pre brought out as a tenth port."""
     lines = text.split("\n")
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == CORE_HEADER]
     if len(starts) != 1:

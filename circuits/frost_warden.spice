@@ -6,6 +6,6 @@
 
 .subckt frost_warden vstor vdd vss vref ibias uv uvd
 xdiv vstor vss vref tap ref uv fw_divider
-xcore vdd vss tap ref vref ibias uv hold fw_core
+xcore vdd vss tap ref vref ibias uv hold uvd fw_core
 xdg vdd vss vref ibias hold uv uvd fw_deglitch
 .ends frost_warden

@@ -15,6 +15,9 @@
 * fs is short because vb sits 30 mV under VDD there, so M0 runs out of saturation and every saturated copy
 * carries 1.6 times its share. The block bench reads 6 to 41 us more than this table, because the inner
 * nodes of the pull-up stack share their charge with dg at each edge and the trigger gates load dg.
+*
+* The table is for the first sizing, 13.6 um square. In the monitor with its leaves extracted, the falling time
+* read 195.7 us at ff against the 200 us limit, so the MIM is 13.1 um square: 7% less C, all times 7% shorter.
 
 * uv and hold inverters, lvt, L 2 PMOS for leakage when fast and hot
 XMvn uv_n uv vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,7 +68,7 @@ XMsm vss sink_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 nf=1 ad=0.58 as=0.
 * integrating capacitor
 * The bottom plate is on vss, so that a VDD dropout with dg low leaves dg at ground. With it on vdd, dg went
 * to -0.37 V on a dropout at ss. The preset lifts dg to VDD during the hold, while Mf holds uvd high.
-XCdg dg vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+XCdg dg vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
 * preset to VDD during the hold
 * Mpc pulls preset_mid to vss outside the hold, as Muc does for the pull-up. Mp2 is narrow and long, so the

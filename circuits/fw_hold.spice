@@ -1,6 +1,6 @@
 * frost-warden power-up hold
 
-.subckt fw_hold vdd vss vb out uv hold
+.subckt fw_hold vdd vss vb out uv hold uvd
 
 * Junctions count the drawn 0.29 um strips, shared between fingers, with the drain on the inner ones.
 
@@ -67,7 +67,15 @@ XCb released vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * gain-stage output clamp, sinks far more than M12 at 0.54 V
 XMh out hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* uv pull-up while holding, drives uv up with a 1 us vdd ramp at ss 0 C; L 1 for its leakage at ff 70 C
-XMu uv released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* uv pull-up while holding, drives uv up with a 1 us vdd ramp at ss 0 C
+* L 0.5: at L 1, once Muf shared released, uv read 0.25 V at VDD 0.503 V on that ramp. Off, it leaks into a uv
+* that the output inverter holds low.
+XMu uv released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* uvd pull-up while holding, as Mu for uv, for the deglitch timer's output
+* The timer's own force acts through its trigger, which lagged a 1 us VDD ramp at ss 0 C, so that uvd read
+* 0.17 V at VDD 0.5 V; this device on released, which Cb holds low, keeps uvd above half VDD through the ramp.
+* L 0.5: at L 1 uvd still read 0.18 V at VDD 0.5 V. Off, it leaks into a uvd that the timer's inverter holds low.
+XMuf uvd released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .ends fw_hold

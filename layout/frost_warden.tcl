@@ -182,7 +182,7 @@ foreach line [split [string trim [read $handle]] "\n"] {
 close $handle
 # vref rises from its port run one pitch right of the last tap, clear of the core's capacitors
 set core_vref_rise 0
-foreach net {vdd vss ibias uv hold} {
+foreach net {vdd vss ibias uv hold uvd} {
     set core_vref_rise [expr {max($core_vref_rise, [lindex $rise($net) 0] + $upper_pitch)}]
 }
 set rise(vref) [list $core_vref_rise [lindex $core_pin(vref) 1]]
@@ -213,7 +213,7 @@ foreach net $deglitch_joins {
 }
 foreach low $deglitch_joins {
     foreach high $deglitch_joins {
-        if {$low eq $high || $low eq "uvd" || $upper_track($low) <= $upper_track($high)} continue
+        if {$low eq $high || $upper_track($low) <= $upper_track($high)} continue
         if {abs([lindex $rise($low) 0] - [lindex $drop($high) 0]) < $wire_width + 80} {
             error "the $low rise meets the $high drop in the upper channel"
         }
@@ -221,12 +221,12 @@ foreach low $deglitch_joins {
 }
 
 # join each net over a metal4 rise, a metal3 track and a metal4 drop; uvd goes on to the right edge later
+# The core's uvd is its hold pull-up, which forces the timer's output high during the hold.
 foreach net $deglitch_joins {
     lassign $drop($net) dx dy
     set y $upper_track($net)
     paint_box metal4 [expr {$dx - $half}] $y [expr {$dx + $half}] $dy
     via_at via3 $dx $y
-    if {$net eq "uvd"} continue
     lassign $rise($net) rx ry
     if {$net ne "vref"} {via_at via3 $rx $ry}
     paint_box metal4 [expr {$rx - $half}] $ry [expr {$rx + $half}] $y

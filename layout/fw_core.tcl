@@ -39,7 +39,8 @@ set size(min) {1 2 1}
 set size(mbp) {0.42 2 1}
 set size(mbn) {2 0.5 1}
 set size(mh) {2 0.5 1}
-set size(mu) {16 1 2}
+set size(mu) {16 0.5 2}
+set size(muf) {16 0.5 2}
 set size(ct) {16 16}
 set size(cb) {12 12}
 
@@ -435,6 +436,7 @@ set gain [list \
 set hold [list \
     [list md pfet_01v8_lvt $size(md) vdd timer vdd vdd] \
     [list mu pfet_01v8_lvt $size(mu) vdd uv released vdd] \
+    [list muf pfet_01v8_lvt $size(muf) vdd uvd released vdd] \
     [list mc pfet_01v8_lvt $size(mc) vdd timer ibias vdd] \
     [list mip pfet_01v8_lvt $size(mip) vdd hold timer vdd] \
     [list mbp pfet_01v8_lvt $size(mbp) vdd released hold vdd] \
@@ -483,7 +485,7 @@ set y [row gain down [clear_start gain $gain [expr {max(0, $right - [row_width $
 set y [row hold up 0 [expr {$y + $well_gap}] $hold]
 
 # the capacitors' nets take the top tracks of the hold channel, vss highest
-set y [tracks hold $y {ibias out vdd uv hold waiting timer released vss}]
+set y [tracks hold $y {ibias out vdd uv hold uvd waiting timer released vss}]
 set hold_top $y
 
 # place the timer and hold-down capacitors side by side above the hold channel, clear of the row's pins
@@ -509,7 +511,7 @@ foreach item $tracks {
     incr count([lindex $item 1])
 }
 set shared {}
-foreach net {side1 tap side2 ref source ibias vdd vss out uv pre mirror feed vref load_source timer hold released waiting ready replica_side replica_mirror replica_full} {
+foreach net {side1 tap side2 ref source ibias vdd vss out uv pre mirror feed vref load_source timer hold uvd released waiting ready replica_side replica_mirror replica_full} {
     if {[info exists count($net)] && $count($net) > 1} {lappend shared $net}
 }
 
@@ -518,7 +520,7 @@ array set spine [spines [expr {$right + $spine_gap}] $shared]
 
 # label the ports on their spines, or on their one track
 set index 1
-foreach net {vdd vss tap ref vref ibias uv hold} {
+foreach net {vdd vss tap ref vref ibias uv hold uvd} {
     set y {}
     foreach item $tracks {
         lassign $item channel name track
@@ -540,14 +542,17 @@ foreach net {vdd vss tap ref vref ibias uv hold} {
 
 # note a tap point on each hold-channel track that the deglitch timer needs, for the macro top cell
 # The points lie right of both capacitors, whose metal4 a rise from further left would meet, one a 0.9 um pitch
-# apart. A track without a spine ends at its last pin, so it is drawn out past its point.
+# apart. A track without a spine ends at its last pin, so it is drawn out past its point, and back under
+# its label, which lies 0.5 um left of its last pin.
 set tap_x [expr {$cap_x + $cb_offset + $cb_width + 300}]
 set taps [open build/fw_core_taps.txt w]
-foreach net {vdd vss ibias uv hold} {
+foreach net {vdd vss ibias uv hold uvd} {
     set y $track_y(hold,$net)
-    set last [lindex [lsort -integer $reach(hold,$net)] end]
+    set xs [lsort -integer $reach(hold,$net)]
+    set last [lindex $xs end]
     if {![info exists spine($net)] && $last < $tap_x + 100} {
-        paint_box metal3 $last [expr {$y - $track_width / 2}] [expr {$tap_x + 100}] [expr {$y + $track_width / 2}]
+        set first [expr {min([lindex $xs 0] - 40, $last - 140)}]
+        paint_box metal3 $first [expr {$y - $track_width / 2}] [expr {$tap_x + 100}] [expr {$y + $track_width / 2}]
     }
     puts $taps [list $net $tap_x $y]
     incr tap_x 180

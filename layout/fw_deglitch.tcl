@@ -26,7 +26,7 @@ set size(mtf) {1 1}
 set size(mf) {1 0.5}
 set size(mon) {1 0.5}
 set size(mop) {1 0.5}
-set size(cdg) {13.6 13.6}
+set size(cdg) {13.1 13.1}
 
 # copy array, as the stack of each column, each stack common-centroid over the twelve columns
 set columns {up dn ld ld dn up up dn ld ld dn up}

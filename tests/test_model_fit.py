@@ -198,7 +198,7 @@ def test_hysteresis_from_ratios():
 
 
 CORE = """* cells
-.subckt fw_core vdd vss tap ref vref ibias uv hold
+.subckt fw_core vdd vss tap ref vref ibias uv hold uvd
 X1 pre side vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X2 out pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends fw_core
@@ -209,7 +209,7 @@ X2 out pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 
 def test_probe_brings_out_pre():
     probe = model_bench.probe_netlist(CORE)
-    assert probe.startswith(".subckt fw_core_probe vdd vss tap ref vref ibias uv hold pre\n")
+    assert probe.startswith(".subckt fw_core_probe vdd vss tap ref vref ibias uv hold uvd pre\n")
     assert "X2 out pre vss vss" in probe
     assert probe.rstrip().endswith(".ends fw_core_probe")
     assert "fw_divider" not in probe

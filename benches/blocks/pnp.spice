@@ -7,7 +7,7 @@
 * monitor as its two blocks, so that the core's source node is reached by name
 rvstor vstor_source vstor 1k
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv hold fw_core
+xcore vdd 0 tap ref vref ibias uv hold uvd fw_core
 
 * vertical PNP of each input side, eight kit devices a side
 * The count matches the source junction perimeter of the two halves (110 um against 13.6 um a device), because

@@ -13,7 +13,7 @@ vtapmeter tap_string tap 0
 xref vref ref 0 input_string
 xmh 0 uv 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 vpre pre 0 dc {v_threshold} ac 0
-xdut vdd 0 tap ref vref ibias uv hold pre fw_core_probe
+xdut vdd 0 tap ref vref ibias uv hold uvd pre fw_core_probe
 
 .nodeset v(tap)={tap_balance} v(ref)={vref}
 

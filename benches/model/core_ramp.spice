@@ -13,7 +13,7 @@ vtapin tap_source 0 pwl(0 {vref+0.2} 1.5m {vref+0.2} {1.5m+0.3/slope} {vref-0.1}
 xtap tap_source tap 0 input_string
 xref vref ref 0 input_string
 xmh 0 uv 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdut vdd 0 tap ref vref ibias uv hold pre fw_core_probe
+xdut vdd 0 tap ref vref ibias uv hold uvd pre fw_core_probe
 
 * expected uv (0 low, 0.25 free, 0.5 one edge) and windows (1 power-up, 2 ramp)
 vexpect mark_expect 0 pwl(0 0.25 1m 0.25 1.001m 0 1.5m 0 1.501m 0.5 {2m+0.3/slope} 0.5)

@@ -6,7 +6,7 @@
 
 * monitor as its two blocks
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv hold fw_core
+xcore vdd 0 tap ref vref ibias uv hold uvd fw_core
 
 .nodeset v(tap)=0.6 v(ref)=0.4 v(xdiv.hyst)=0.033
 

@@ -15,7 +15,7 @@ vwindow mark_window 0 pwl(0 1 1m 1 1.001m 0 2m 0 2.001m 2 32m 2 32.001m 0 34m 0 
 
 * monitor as its two blocks
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv hold fw_core
+xcore vdd 0 tap ref vref ibias uv hold uvd fw_core
 
 .nodeset v(tap)=0.6 v(ref)=0.4 v(xdiv.hyst)=0.033
 

@@ -6,7 +6,7 @@
 
 * monitor as its three blocks
 xdiv vstor 0 vref tap ref uv fw_divider
-xcore vdd 0 tap ref vref ibias uv hold fw_core
+xcore vdd 0 tap ref vref ibias uv hold uvd fw_core
 xdg vdd 0 vref ibias hold uv uvd fw_deglitch
 cuvd uvd 0 20f
 
