@@ -461,7 +461,8 @@ def startup_time(plot):
 STARTUP_RUNS = ("VSTOR 1.8 V", "VSTOR 1.15 V", "VSTOR 0 V", "dropout at VSTOR 1.0 V",
                 "power-up 0.4 ms after VDD off at VSTOR 1.15 V", "power-up 0.1 ms after VDD off at VSTOR 1.0 V",
                 "10 ms ramp at VSTOR 1.35 V", "100 us ramp at VSTOR 1.10 V", "100 us ramp at VSTOR 1.19 V",
-                "1 ms ramp at VSTOR 1.10 V", "10 ms ramp at VSTOR 1.19 V", "1 ms dropout at VSTOR 1.19 V")
+                "1 ms ramp at VSTOR 1.10 V", "10 ms ramp at VSTOR 1.19 V", "1 ms dropout at VSTOR 1.19 V",
+                "1 us dropout at VSTOR 1.10 V")
 
 
 def measure_startup(plots):

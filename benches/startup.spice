@@ -117,5 +117,14 @@ tran 2u 4.5m 0 1u
 write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window) v(mark_powered)
 linearize
 write startup_nodes.raw
+
+* 1 us VDD dropout at VSTOR 1.10 V, VDD falling in 200 us as in the dropouts above, off for 1 us and back in 1 us
+alter @vvstor[pwl] = [ 0 1.10 1 1.10 ]
+alter @vshape[pwl] = [ 0 0 10u 0 11u 1 1.5m 1 1.7m 0 1.701m 0 1.702m 1 ]
+alter @vpowered[pwl] = [ 0 0.45 1 0.45 ]
+tran 2u 2.5m 0 1u
+write startup.raw v(vstor) v(vdd) v(uv) v(uvd) v(ibias) v(mark_expect) v(mark_window) v(mark_powered)
+linearize
+write startup_nodes.raw
 .endc
 .end

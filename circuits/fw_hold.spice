@@ -4,8 +4,10 @@
 
 * Junctions count the drawn 0.29 um strips, shared between fingers, with the drain on the inner ones.
 
-* replica of the pair branch, 0.36 nA at tt, a vb copy into an NMOS diode four times denser than M3,
+* replica of the pair branch, 0.72 nA at tt, a vb copy into an NMOS diode four times denser than M3,
 * so that it runs out of drain-source voltage at a higher VDD than the pair does
+* The replica's currents are twice those of its first sizing, and Mdiode and Mmirror half as long, because its
+* nodes settled so slowly at ss 0 C that the hold released after 1.0 ms in one mismatch sample of the function bench.
 XMcopy replica_side vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMload replica_side replica_side vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -15,17 +17,20 @@ XMdiode replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42
 
 * replica_mirror gate capacitor to vss
 * The gates of Mdiode and Mmirror couple replica_mirror to vdd, and a falling vdd took it to -0.13 V.
-* This NMOS, in accumulation below 0 V, holds it above -0.1 V.
+* This NMOS, in accumulation below 0 V, holds it above -0.1 V; 3 by 3, not 5 by 5, since Mdiode and Mmirror shrank.
 XMhold_down vss replica_mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* reference copy, 0.18 nA at tt, with full headroom into a low-threshold diode
+* reference copy, 0.36 nA at tt, with full headroom into a low-threshold diode
 XMref replica_full vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfull replica_full replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ready rises once the replica's mirror current beats half the reference current
+* ready rises once the replica's mirror current, half its side current, beats Mtrip's 0.22 of the reference
+* current, that is once the replica carries 22% of its full current.
+* Mtrip is L 16, not 8 (44%): at L 8 mismatch held ready low for good in one sample of 30 at tt and at ss,
+* so that the hold never let go.
 * A fast vdd ramp can raise it before the replica has settled, which only starts the count at full vdd.
 XMmirror ready replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtrip ready replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrip ready replica_full vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ready gate capacitor to vss
 * Mmirror and the gate of Mwp couple ready to vdd, and at fs 27 C a falling vdd took it to -0.10 V.

@@ -27,7 +27,7 @@ set size(mhold_down) {3 3 1}
 set size(mref) {2 10 1}
 set size(mfull) {0.42 3.5 1}
 set size(mmirror) {0.42 5 1}
-set size(mtrip) {0.42 8 1}
+set size(mtrip) {0.42 16 1}
 set size(mready_down) {2 1 1}
 set size(mwp) {0.42 2 1}
 set size(mwn) {1 1 1}

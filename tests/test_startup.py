@@ -13,7 +13,7 @@ from test_measure import write_raw  # noqa: E402
 VDD = 0.54
 RUNS = len(measure.STARTUP_RUNS)
 OLD_RUNS = 7
-RAMP_LEVELS = (0.45, 0.535, 0.45, 0.535, 0.535)
+RAMP_LEVELS = (0.45, 0.535, 0.45, 0.535, 0.535, 0.45)
 
 
 def power_up(release=300e-6, expect=measure.HIGH, dip=None, low_at_end=False, length=2e-3, powered=0.5,
