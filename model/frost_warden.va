@@ -63,7 +63,7 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv, uvd);
 
     real drive, bias_ratio, i_bias_pin, i_pre, v_pre;
     real switch_on, comparator_high, hold_on, clamp_high, clamp_low, hold_over;
-    real uv_high, trigger, latch_target, deglitched_high;
+    real uv_high, latch_state, trigger, latch_target, deglitched_high;
 
     analog begin
         // divider with MH across the bottom units
@@ -107,7 +107,10 @@ module frost_warden(vstor, vdd, vss, vref, ibias, uv, uvd);
         I(dg, vss) <+ i_sink * (1 - uv_high) * tanh(V(dg, vss) / v_soft);
 
         // trigger with hysteresis, its level set by its own state through a 1 us lag
-        trigger = v_fall + (v_rise - v_fall) * (1 - V(latch, vss));
+        // The level follows a sharpened copy of the state, so the loop cannot regenerate until dg is within a
+        // few v_soft of the level: with the state itself, it fired 43 mV under v_rise at ff, 12% early.
+        latch_state = 0.5 * (1 + tanh((V(latch, vss) - 0.5) / 0.05));
+        trigger = v_fall + (v_rise - v_fall) * (1 - latch_state);
         latch_target = 0.5 * (1 + tanh((V(dg, vss) - trigger) / v_soft));
         I(latch, vss) <+ (V(latch, vss) - latch_target) / r_lag + c_latch * ddt(V(latch, vss));
 

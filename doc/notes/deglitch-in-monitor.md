@@ -1,20 +1,24 @@
 # Deglitch timer in the monitor
 
-`fw_deglitch` was joined to the monitor for a trial: `fw_core` brought the hold inverter's output out as a port `hold` (high while holding), `frost_warden` gained the port `uvd`, and the drawn timer was placed above the core in the macro (86.95 um by 413.28 um, 35,933 um2, DRC clean and LVS matched). Three things failed, so the monitor does not carry the timer yet.
+`fw_deglitch` joins the monitor with the core's `hold` port (high while holding) on its force input, and `frost_warden` has the port `uvd`. The drawn timer sits above the core in the macro.
 
-| Case | Run | Result |
-|---|---|---|
-| Function bench, power-up 0.1 ms after VDD went off, VSTOR 1.0 V | `signoff run signoff/frost_warden.toml`, ss, 0 C, 0.54 V, extracted core, divider and timer | `uv` reaches 0.9 VDD 3.2 us after VDD is back, and the row fails; with the timer on the schematic it passed |
-| Startup bench, 1 us VDD ramp | same run, ss | `uvd` below half VDD for 0.2 us after VDD passes 0.5 V, in five of seven runs |
-| Function bench, 1 V/ms ramps | same run, tt and ff | falling deglitch time 195.0 us and 194.9 us against 200 us; rising 150.5 and 135.8 us |
-| Dip bench, 40 us and 1 ms dips from 1.30 V to 1.10 V | same run, tt, ss and ff | no `uvd` edge in the 40 us dip (`uv` high for 49.8 to 63.6 us), one pulse in the 1 ms dip |
-| Ripple, 20 mV p-p at 100 kHz on VDD | `signoff sim`, tt, extracted core and divider, timer on the schematic | one `uv` and one `uvd` edge per crossing |
-| Model, deglitch time against the transistors on a 10 V/s ramp | `signoff sim` of the model bench, extracted core and divider, timer on the schematic | 3.2, 5.4 and 7.4 % at tt, ss and ff |
+## The first trial
 
-## Likely cause
+The first trial used the first power-up hold. It failed three things, all on the sign-off of frost_warden.toml with the core, divider and timer extracted:
 
-This has not been confirmed by a run that isolates it. The power-up hold pulls `uv` up through Mu, whose gate is the raw timer node. After a short dropout the timer is not fully discharged, so Mu is only partly on, and the timer's input inverter, its wiring and the route to it add capacitance to `uv` that Mu charges late at ss. `uvd` lags for the same reason at its own output. The block configuration shows that the extracted timer adds about 40 fF on `dg`, which lengthens the deglitch times by 11 to 16 % against the schematic.
+- the function row at ss (`uv` 3.2 us late after a power-up 0.1 ms after VDD went off);
+- `uvd` in the startup bench at ss (below half VDD for 0.2 us after VDD passed 0.5 V on a 1 us ramp);
+- the falling deglitch time, 195.0 us at tt and ff against 200 us.
 
-## Fix
+The first two came from the hold. The design note "Power-up hold keyed to VDD" gives their fixes: the replica-gated timer, a wider hold inverter, and Mu and Muf on `released`.
 
-The hold repair that drives Mu and the deglitch force from a clean full-swing `hold` signal addresses the first two cases, and the timer's current or capacitance is to be trimmed for the third, before the timer joins the monitor. The trial circuits, benches, measurements with their tests, the model's integrator and the macro placement are kept on the git branch `uvd-monitor`.
+## Failures met while joining it again
+
+1. **Shorts in the macro.** After the core gained its replica rows, its two capacitors sat at the left end of the hold channel. The macro's rises from the hold-channel tracks ran on metal4 over the capacitors' metal4. `vss` and `ibias` also had the same tap point, because both had their leftmost pin on one column, one from the row below and one from a capacitor above. LVS found `vdd` shorted to `vref` and to `uv`, and `vss` shorted to `ibias`. The tap points now lie right of both capacitors, one 0.9 um pitch apart. A track without a spine is drawn out to its point. `vref` rises one pitch right of the last tap.
+2. **`sink_mid` below ground.** Both sink switches' gates fell together as the hold came back on a VDD return. They pulled the node between them to -0.125 V at ss, outside the benches' physical range. Msm, a gate capacitor of 2 by 3 um to `vss`, holds it. At L 2 its row pins fell 0.12 um apart, under the metal2 spacing, and at L 2.5 and 3 DRC passed.
+3. **Falling deglitch time near its limit.** With the MIM at 13.6 um square, the falling time read 195.7 us at ff on the monitor, against 200 us. The MIM is now 13.1 um square, 7% less C. The function bench then reads 187.0 us at ff, and the block's own configuration reads 104 to 174 us rising and 108 to 173 us falling.
+4. **`uvd` on a 1 us ramp.** The timer's own force, through its trigger, was too slow at ss. The core's Muf now drives `uvd` during the hold (design note "Power-up hold keyed to VDD").
+
+## Runs
+
+`signoff run signoff/frost_warden.toml`, `signoff run signoff/frost_warden_macro.toml` and `signoff run signoff/fw_deglitch.toml`, and `signoff sim` of single benches while sizing. Each is on the commit that made the change.
