@@ -17,7 +17,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup check demo signoff sim offset-corners layout layout-plot ripple trip-mismatch blocks crossings datasheet-plots delay-sweep model-cards clean
+.PHONY: all setup check demo signoff sim offset-corners layout layout-plot ripple startup-corners trip-mismatch blocks crossings datasheet-plots delay-sweep model-cards clean
 
 all: check
 
@@ -91,6 +91,12 @@ RIPPLE_BENCHES := ripple_vdd_10k ripple_vdd_100k ripple_vdd_1m ripple_vstor_10k 
 ripple: $(STAMP) layout
 	mkdir -p build/signoff
 	signoff sim $(CONFIG) $(RIPPLE_BENCHES) --corner $(TABLE_CORNERS) --out build/signoff/ripple -j 6 | tee build/signoff/ripple.log
+
+# startup bench at fs and sf, at both ends of the supply and temperature ranges, extracted leaves, outside CI
+SKEWED := fs_27C_0v60,sf_27C_0v60,fs_0C_0v54,sf_0C_0v54,fs_70C_0v66,sf_70C_0v66
+startup-corners: $(STAMP) layout
+	mkdir -p build/signoff
+	signoff sim benches/startup_corners.toml startup --corner $(SKEWED) --out build/signoff/startup_corners -j 6 | tee build/signoff/startup_corners.log
 
 # model over ramp rates with transistor anchors, extracted core, outside CI; the table keeps every failure
 delay-sweep: $(STAMP) layout

@@ -37,8 +37,9 @@ ANCHOR_RATES = (100, 1e3, 1e4)
 SWEEP_FALL = 1.5e-3
 SWEEP_START, SWEEP_STOP = 1.8, 1.0
 
-# deglitch capacitance at tt that the fitted currents are referred to, MIM and dg junctions, and the
-# part of the block run after the first release, when dg has settled low
+# deglitch capacitance that the fitted currents are referred to, the MIM and dg junctions at tt of the first
+# 13.6 um sizing (0.40 pF at 13.1 um); the currents are fitted from the block's times, so the model's times do
+# not depend on it. Then the part of the block run after the first release, when dg has settled low.
 C_DEGLITCH = 0.42e-12
 DEGLITCH_FROM = 0.5e-3
 

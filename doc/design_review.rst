@@ -135,27 +135,27 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - Leakage into the deglitch node beats its sink at 70 C: in a schematic sketch `dg` stalled at 0.42 to 0.63 V with `uv` low at ff and fs, 70 C.
      - Blocks the design
      - No lvt PMOS faces `dg` alone: the pull-up switch sits at the top of its copy stack with its inner node held at ``vss`` while `uv` is low, and the preset is 0.42/4 with its inner node held at ``vss``. The settled leakage into `dg` is 8.5 pA at ff and 8.8 pA at fs, 70 C, on the schematic.
-     - Row ``dg_low`` of ``signoff/fw_deglitch.toml`` at ff and fs, 70 C (0.38 mV and 0.25 mV, extracted cell), and ``deglitch_fall`` there.
+     - Row ``dg_low`` of ``signoff/fw_deglitch.toml`` at ff and fs, 70 C (0.38 mV and 0.25 mV, extracted cell), and ``deglitch_fall`` there (173.4 us and 107.9 us).
    * - R6-2
      - A PMOS preset cannot lift the deglitch node on a 1 us VDD ramp, so `uvd` read good for about 5 us at ss.
      - Blocks the design
-     - `uvd` is forced high during the hold by Mf on the trigger node, and the preset lifts `dg` to VDD meanwhile. The capacitor's bottom plate is on ``vss``, not on ``vdd`` as planned, because on ``vdd`` a dropout drove `dg` to -0.37 V at ss (design note "Deglitch node below ground on a dropout").
-     - The block bench of ``signoff/fw_deglitch.toml`` releases the hold with `uv` low and prints ``release_fall``, the time to the `uvd` fall, with no row on it. `uvd` in the monitor's startup bench is not covered yet, because the timer is not in the monitor (design note "Deglitch timer in the monitor").
+     - `uvd` is forced high during the hold by Muf in the core, a W 16 L 0.5 PMOS gated by `released`, which the MIM Cb holds low on a fast ramp, as Mu drives `uv`; the timer's own Mf forces its trigger meanwhile and the preset lifts `dg` to VDD. Mf alone, through the trigger, left `uvd` at 0.11 V at VDD 0.5 V at ss; the attempts inside the timer are in the design note "Power-up hold keyed to VDD". The capacitor's bottom plate is on ``vss``, not on ``vdd`` as planned, because on ``vdd`` a dropout drove `dg` to -0.37 V at ss (design note "Deglitch node below ground on a dropout").
+     - Own row ``startup_uvd`` at every corner (`uvd` in all 13 startup cases, extracted leaves).
    * - R6-3
      - The power-up hold lets go on VDD ramps as slow as its own timer (fs, 27 C, 100 us ramp: `uv` good for 19 us up to VDD 0.539 V).
      - Misses the startup row's intent
-     - Not fixed yet. The replica-gated timer and the clean `hold` output are listed in ``signoff/pending`` as ``power_up_hold_vdd_ramp``.
-     - Nothing yet. The startup bench runs its seven earlier cases.
+     - The timer is held at ``vss`` until a replica of the pair and output-mirror branches carries 22% of its current, and Mh, Mu and Muf take clean inverter outputs (design note "Power-up hold keyed to VDD", which also gives the mismatch cases that set the replica's sizes).
+     - Own rows ``startup`` and ``startup_uvd`` at every corner: 100 us ramps at VSTOR 1.10 V and 1.19 V, a 1 ms ramp at 1.10 V, a 10 ms ramp at 1.19 V, and dropouts of 1 us (1.10 V) and 1 ms (1.19 V), with no good rail once VDD has passed 0.45 V and 0.535 V. ``make startup-corners`` runs the same bench at fs and sf, outside CI.
    * - R6-4
      - A 40 us dip holds `uv` high for 48 to 64 us, longer than a 50 us minimum deglitch time.
      - Misses a row
      - The window is 80 to 200 us for both edges, with the per-corner budget written in ``circuits/fw_deglitch.spice``.
-     - Rows ``deglitch_rise`` and ``deglitch_fall`` of ``signoff/fw_deglitch.toml`` (109 to 184 us, extracted cell). The monitor's dip bench is on the trial branch only.
+     - Own rows ``dip_short`` (no `uvd` edge, `uv`'s high time printed beside) and ``dip_long`` at every corner in the sign-off of frost_warden.toml, and ``deglitch_rise`` and ``deglitch_fall`` there and in ``signoff/fw_deglitch.toml``.
    * - R6-5
      - Copies with their bodies on ``vdd`` move with VDD, and an lvt PMOS threshold spreads the deglitch time from 5 to 128 us.
      - Misses a row
      - Three stacks of four exact copies of M0s and M0 (M0 bodies on ``vref``), and trigger levels set by NMOS devices referred to ``vss`` with a copy-stack load.
-     - Rows ``deglitch_rise`` and ``deglitch_fall`` of ``signoff/fw_deglitch.toml`` at tt, ss, ff and fs, 70 C.
+     - Rows ``deglitch_rise`` and ``deglitch_fall`` of ``signoff/fw_deglitch.toml`` at tt, ss, ff and fs, 70 C (104 to 174 us and 108 to 173 us, extracted cell), and of frost_warden.toml at tt, ss and ff. Under mismatch the falling time spreads more than the row judges (see the datasheet's section on `uvd`).
 
 Crossings
 ---------

@@ -17,4 +17,8 @@ Each attempt changed the schematic and the layout table of `fw_core` together, a
 | 2 | the clamp Mh four times as wide (8/0.5, two fingers) | 0.160 V | 10.44 us |
 | 3 | Md three times as wide (120/1, three fingers), for a lower timer floor | 0.175 V | 4.86 us |
 
-A wider Mu or Mh adds gate capacitance on the timer or on `hold`, which slows them more than the extra width helps, and a wider Md lowers the timer floor by only tens of millivolts. None of the three closes the row, and each was reverted. The row needs the hold that does not read the raw timer node (listed in `signoff/pending` as `power_up_hold_vdd_ramp`), in which Mu and Mh take a clean full-swing `hold` signal.
+A wider Mu or Mh adds gate capacitance on the timer or on `hold`, which slows them more than the extra width helps, and a wider Md lowers the timer floor by only tens of millivolts. None of the three closes the row, and each was reverted. The row needed the hold that does not read the raw timer node, in which Mu and Mh take a clean full-swing `hold` signal.
+
+## With the replica hold
+
+The replica hold has since been built (design note "Power-up hold keyed to VDD"). Mu and Muf take `released`, and the hold inverter's PMOS Mip is W 16. With the deglitch timer in the monitor, the same run (`signoff run signoff/frost_warden.toml` on commit 0264daf, `function` at ss_0C_0v54 with vdd=0.5, extracted leaves) gives `uv` at 0.21 V 2 us after VDD is back and 0.9 VDD 0.86 us later. That is closer than the 4.35 us of the first hold, but the row is still missed. `released` keeps 0.22 V from before the dropout, so Mu has only VDD less that of drive at 0.5 V, ss and 0 C. The stretch row stays in `signoff/pending` with this figure.

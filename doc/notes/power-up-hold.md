@@ -1,5 +1,7 @@
 # Power-up hold
 
+This note records the first hold, whose timer started at VDD = 0. The design note "Power-up hold keyed to VDD" gives the hold that replaced it, and why.
+
 Without a hold, `uv` read a good rail after every fast power-up with VSTOR below the trip. At ss, 0 C and 0.54 V the startup bench showed `uv` below half VDD for 79 us after a 1 us VDD ramp at VSTOR 1.15 V, 34 us at VSTOR 0 V, 30 us after a 50 us dropout and 59 us after a power-up 0.4 ms after VDD went off. At tt the same cases gave 4 to 12 us.
 
 ## Cause
