@@ -548,9 +548,7 @@ def ripple_run(plot, output="uv", half="half_supply"):
         number = int(round(float(np.median(plot["mark_window"][window]))))
         if number < 1 or number in edges:
             raise MeasureError(f"one-edge span at {time[first]:.6g} s has no window of its own")
-        offset = values[window] - middle[window]
-        found = np.sort(np.concatenate((crossings(time[window], offset, 0.0, "rise"),
-                                        crossings(time[window], offset, 0.0, "fall"))))
+        found = [when for when, _ in edges_through(time[window], values[window] - middle[window], 0.0)]
         edges[number] = found
         if len(found) != 1:
             faults.append(f"{output} window {number}: {len(found)} edges")
@@ -594,14 +592,12 @@ DEGLITCH_HIGH_WINDOW = 6
 
 def only_crossing(plot, mask, node, edge):
     """Time of the single crossing of node through half VDD in the window, which must go the given way."""
-    time = plot["time"][mask]
-    offset = plot[node][mask] - plot["vdd"][mask] / 2
-    found = {way: crossings(time, offset, 0.0, way) for way in ("rise", "fall")}
-    counts = {way: len(times) for way, times in found.items()}
-    if counts[edge] != 1 or sum(counts.values()) != 1:
-        raise MeasureError(f"{node} makes {counts['rise']} rising and {counts['fall']} falling edges "
+    found = edges_through(plot["time"][mask], plot[node][mask] - plot["vdd"][mask] / 2, 0.0)
+    ways = [way for _, way in found]
+    if ways != [edge]:
+        raise MeasureError(f"{node} makes {ways.count('rise')} rising and {ways.count('fall')} falling edges "
                            f"in a window, not one {edge}")
-    return float(found[edge][0])
+    return found[0][0]
 
 
 def held_level(plot, mask, node, level):

@@ -79,7 +79,7 @@ XMu uv released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4
 
 * uvd pull-up while holding, as Mu for uv, for the deglitch timer's output
 * The timer's own force acts through its trigger, which lagged a 1 us VDD ramp at ss 0 C, so that uvd read
-* 0.17 V at VDD 0.5 V; this device on released, which Cb holds low, keeps uvd above half VDD through the ramp.
+* about 0.11 V at VDD 0.5 V; this device on released, which Cb holds low, keeps uvd above half VDD through the ramp.
 * L 0.5: at L 1 uvd still read 0.18 V at VDD 0.5 V. Off, it leaks into a uvd that the timer's inverter holds low.
 XMuf uvd released vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 

@@ -12,7 +12,6 @@ set ports {vstor vdd vss vref ibias uv uvd}
 
 # nets joined between the core and the deglitch timer above it, bottom track first, with the timer's
 # name of each, and the timer's shift right so that its leftmost landing stays inside the core's left edge
-# The order keeps the core's vdd rise below the timer's vb drop, which lies 0.6 um beside it.
 set deglitch_joins {vdd vss uv hold vref ibias uvd}
 array set deglitch_label {vdd vdd vss vss uv uv hold hold vref vref ibias vb uvd uvd}
 set deglitch_shift 800
@@ -91,6 +90,21 @@ proc up_to_metal4 {layer x y {step_x -100} {step_y 0}} {
     return [list $x $y]
 }
 
+# stop where a wire climbing from the cell below to its track passes within a wire and a spacing of a wire
+# coming down from the cell above to its track, which can only happen where the climbing net's track is higher
+proc check_channel {name nets below_var above_var track_var} {
+    global wire_width
+    upvar $below_var below $above_var above $track_var track
+    foreach low $nets {
+        foreach high $nets {
+            if {$low eq $high || $track($low) <= $track($high)} continue
+            if {abs([lindex $below($low) 0] - [lindex $above($high) 0]) < $wire_width + 80} {
+                error "the $low wire from below meets the $high wire from above in the $name"
+            }
+        }
+    }
+}
+
 # start from an empty top cell, since load keeps what an earlier run saved
 cd build
 file delete -force frost_warden.mag
@@ -140,14 +154,7 @@ foreach net $joins {
     set track($net) [expr {$channel_bottom + ($index + 1) * $channel_pitch}]
     incr index
 }
-foreach upper $joins {
-    foreach lower $joins {
-        if {$upper eq $lower || $track($lower) <= $track($upper)} continue
-        if {abs([lindex $core_pin($upper) 0] - [lindex $divider_pin($lower) 0]) < $wire_width + 80} {
-            error "the $upper drop meets the $lower rise in the channel"
-        }
-    }
-}
+check_channel "lower channel" $joins divider_pin core_pin track
 
 # join each net over a metal4 drop, a metal3 track in the channel and a metal4 rise
 foreach net $joins {
@@ -182,7 +189,7 @@ foreach line [split [string trim [read $handle]] "\n"] {
 close $handle
 # vref rises from its port run one pitch right of the last tap, clear of the core's capacitors
 set core_vref_rise 0
-foreach net {vdd vss ibias uv hold uvd} {
+foreach net [array names rise] {
     set core_vref_rise [expr {max($core_vref_rise, [lindex $rise($net) 0] + $upper_pitch)}]
 }
 set rise(vref) [list $core_vref_rise [lindex $core_pin(vref) 1]]
@@ -211,14 +218,7 @@ foreach net $deglitch_joins {
     set upper_track($net) [expr {$core_ury + $edge_gap + ($index + 1) * $upper_pitch}]
     incr index
 }
-foreach low $deglitch_joins {
-    foreach high $deglitch_joins {
-        if {$low eq $high || $upper_track($low) <= $upper_track($high)} continue
-        if {abs([lindex $rise($low) 0] - [lindex $drop($high) 0]) < $wire_width + 80} {
-            error "the $low rise meets the $high drop in the upper channel"
-        }
-    }
-}
+check_channel "upper channel" $deglitch_joins rise drop upper_track
 
 # join each net over a metal4 rise, a metal3 track and a metal4 drop; uvd goes on to the right edge later
 # The core's uvd is its hold pull-up, which forces the timer's output high during the hold.

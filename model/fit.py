@@ -34,20 +34,25 @@ def record(name, *columns, least=2):
     return arrays
 
 
-def single_crossing(x, y, level, edge, name):
-    """x at the one crossing of y through level, rising or falling with x."""
+def crossing_steps(y, level):
+    """Indices after which y rises through level, and those after which it falls through it."""
     above = y > level
-    if edge == "rise":
-        steps = np.nonzero(~above[:-1] & above[1:])[0]
-        wrong = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        steps = np.nonzero(above[:-1] & ~above[1:])[0]
-        wrong = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(steps) != 1 or len(wrong):
-        raise FitError(f"{name}: {len(steps)} {edge} and {len(wrong)} opposite crossings, not one {edge}")
-    step = steps[0]
+    return np.nonzero(~above[:-1] & above[1:])[0], np.nonzero(above[:-1] & ~above[1:])[0]
+
+
+def crossing_at(x, y, level, step):
+    """x where y crosses level between step and step + 1, by linear interpolation."""
     share = (level - y[step]) / (y[step + 1] - y[step])
     return float(x[step] + share * (x[step + 1] - x[step]))
+
+
+def single_crossing(x, y, level, edge, name):
+    """x at the one crossing of y through level, rising or falling with x."""
+    rises, falls = crossing_steps(y, level)
+    steps, wrong = (rises, falls) if edge == "rise" else (falls, rises)
+    if len(steps) != 1 or len(wrong):
+        raise FitError(f"{name}: {len(steps)} {edge} and {len(wrong)} opposite crossings, not one {edge}")
+    return crossing_at(x, y, level, steps[0])
 
 
 def divider(vstor_good, tap_good, current_good, vstor_uv, tap_uv, units=DIVIDER_UNITS):
@@ -181,16 +186,10 @@ def bias(vdd, v_ibias, v_ibias_double, temperature):
 
 def pulse_edges(x, y, level, name):
     """x at the rising and the falling crossing of one pulse of y through level."""
-    above = y > level
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    rises, falls = crossing_steps(y, level)
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise FitError(f"{name}: {len(rises)} rising and {len(falls)} falling crossings, not one pulse")
-    found = []
-    for step in (rises[0], falls[0]):
-        share = (level - y[step]) / (y[step + 1] - y[step])
-        found.append(float(x[step] + share * (x[step + 1] - x[step])))
-    return found
+    return [crossing_at(x, y, level, rises[0]), crossing_at(x, y, level, falls[0])]
 
 
 def deglitch(time, dg, uv, uvd, vdd, c_deglitch):

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
-from test_measure import printed_figures, write_raw  # noqa: E402
+from test_measure import run_bench, write_raw  # noqa: E402
 
 VDD = 0.6
 RELEASE, UV_RISE, UV_FALL = 160e-6, 600e-6, 1200e-6
@@ -56,11 +56,7 @@ def nodes_of(vectors):
 
 
 def run_deglitch(tmp_path, capsys, vectors, nodes=None):
-    write_raw(tmp_path / "deglitch_block.raw", vectors)
-    write_raw(tmp_path / "deglitch_block_nodes.raw", nodes or nodes_of(vectors))
-    code = measure.main(["deglitch", "--dir", str(tmp_path)])
-    output = capsys.readouterr().out
-    return code, printed_figures(output), output
+    return run_bench(tmp_path, "deglitch", [vectors, nodes or nodes_of(vectors)], capsys)
 
 
 def test_deglitch_known_answer(tmp_path, capsys):

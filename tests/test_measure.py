@@ -596,11 +596,7 @@ def ripple_vectors(glitches=0, supply=None, uv_extra=None, rising_glitches=0, ri
 
 def run_ripple(tmp_path, capsys, vectors):
     """Write a run to both ripple records and measure it."""
-    write_raw(tmp_path / "ripple.raw", vectors)
-    write_raw(tmp_path / "ripple_nodes.raw", nodes_of(vectors))
-    code = measure.main(["ripple", "--dir", str(tmp_path)])
-    output = capsys.readouterr().out
-    return code, printed_figures(output), output
+    return run_bench(tmp_path, "ripple", [vectors, nodes_of(vectors)], capsys)
 
 
 def test_ripple_one_edge_works(tmp_path, capsys):
