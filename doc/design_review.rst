@@ -72,7 +72,7 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - Power-up reports a good rail that is not there. Without a hold, the startup bench shows `uv` below half VDD for 79 us after a 1 us VDD ramp at VSTOR 1.15 V at ss, 0 C, 0.54 V, 34 us at VSTOR 0 V and 30 us after a 50 us dropout (schematic, with the hold taken out for the run).
      - Blocks the design
      - The power-up hold ``fw_hold`` clamps the gain-stage output low and pulls `uv` up until a `vb`-biased timer has charged (540 us at ss, 325 us at tt, 11 us at ff). A PMOS from the timer to `vdd` discharges the timer when VDD drops out. Every bench now holds its stimulus 1 ms after power-up instead of 2.5 ms.
-     - Own row ``startup`` at every corner (seven runs from a discharged circuit, including power-ups 0.1 ms and 0.4 ms after VDD went off), and the function bench, which expects `uv` high from the moment VDD is back at VSTOR 1.0 V, under mismatch in the own row ``function_mismatch``.
+     - Own row ``startup`` at every corner (seven runs from the operating point with VDD at 0 V, including power-ups 0.1 ms and 0.4 ms after VDD went off), and the function bench, which expects `uv` high from the moment VDD is back at VSTOR 1.0 V, under mismatch in the own row ``function_mismatch``.
    * - R3-1a
      - The first hold re-armed badly. On the first drawn core the function bench's power-up 0.1 ms after VDD went off read a good rail for 8 us at ss, and in three of 30 mismatch samples at ss the extracted core read one for 2 to 6 us after the 50 us VDD ramp.
      - Blocks the design
@@ -156,6 +156,11 @@ The plan was reviewed before any circuit work, after the first circuits, and aga
      - Misses a row
      - Three stacks of four exact copies of M0s and M0 (M0 bodies on ``vref``), and trigger levels set by NMOS devices referred to ``vss`` with a copy-stack load.
      - Rows ``deglitch_rise`` and ``deglitch_fall`` of ``signoff/fw_deglitch.toml`` at tt, ss, ff and fs, 70 C (104 to 174 us and 108 to 173 us, extracted cell), and of frost_warden.toml at tt, ss and ff. Under mismatch the falling time spreads more than the row judges (see the datasheet's section on `uvd`).
+   * - R6-6
+     - README and datasheet stated deglitch time, hold time, dropout re-arm, bias range, 10 V/ms delay, `vref` sequencing and `uv` load beyond their runs' conditions.
+     - Misleads a user
+     - Statements name their conditions and failing cases.
+     - No test; documents only.
 
 Crossings
 ---------

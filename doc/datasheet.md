@@ -1,6 +1,6 @@
 # frost-warden under-voltage monitor
 
-frost-warden watches the storage rail VSTOR of an energy-harvesting power-management chip and asserts `uv` when VSTOR falls below 1.20 V. It releases `uv` about 48 mV higher. A second output, `uvd`, follows `uv` only once each level has held for 130 to 190 us, so that a load enable ignores short dips. It runs from the always-on 0.6 V domain (0.54 to 0.66 V, 0 to 70 C) on SKY130 and draws about 34 nA from VDD at tt while VSTOR is high.
+frost-warden watches the storage rail VSTOR of an energy-harvesting power-management chip and asserts `uv` when VSTOR falls below 1.20 V. It releases `uv` about 48 mV higher. A second output, `uvd`, follows `uv` only once `uv` has been at its new level for the deglitch time, net of the time it was back at the old one, so that a load enable ignores short dips. The deglitch time is 130 to 190 us at the three corners of the specification. The falling time grows with VDD, and at 0.66 V with ss transistors it exceeds 200 us. It runs from the always-on 0.6 V domain (0.54 to 0.66 V, 0 to 70 C) on SKY130 and draws about 34 nA from VDD at tt while VSTOR is high.
 
 A resistive divider makes a one-third tap of VSTOR, and a comparator compares the tap with the 0.4 V reference that you supply on `vref`. The comparator input is a bulk-driven PMOS pair whose two sources are fed through one series device Ms, with a partial positive-feedback load. When `uv` rises, MH shorts the bottom unit of the divider, which lowers the tap ratio and sets the hysteresis. A power-up hold keeps `uv` and `uvd` high until a replica of the comparator's tightest branch conducts and a timer has then run out.
 
@@ -26,8 +26,8 @@ The unit `u` is one res_xhigh_po resistor, 0.35 um by 113 um (833 kOhm at tt).
 | vss | ground | 0 V | substrate and ground |
 | vref | input | 0.4 V | reference, to the M0 and M12 wells and through Rcomp to the M2 wells |
 | ibias | input | 5 nA drawn out of the pin, pin at 0.1 V or more | bias current, the pin is the M0 gate and drain |
-| uv | output | vdd domain, CMOS | high while VSTOR is below the trip |
-| uvd | output | vdd domain, CMOS | `uv` deglitched: rises once `uv` has been high for the deglitch time, falls once it has been low for it; high during the power-up hold |
+| uv | output | vdd domain, CMOS | high while VSTOR is below the trip. The delay figures hold with 20 fF. The delay grows with the load, so buffer `uv` next to the macro |
+| uvd | output | vdd domain, CMOS | `uv` deglitched: rises once `uv` has been high for the deglitch time, net of the time it was low, and falls likewise; high during the power-up hold |
 
 ## Electrical characteristics
 
@@ -42,14 +42,13 @@ Min and max are taken over the three corners of the specification: tt at 27 C an
 | Offset sigma at the comparator input | 30 samples at tt | | 3.01 | | mV | at most 4 | sign-off run, extracted core and divider |
 | Offset sigma at the comparator input | 30 samples each at ss and ff | 2.85 | | 3.13 | mV | | `make offset-corners` for commit 17b5948, extracted core, not run again |
 | Delay | VSTOR falling at 1 V/ms, static trip to `uv` at half VDD | 31.9 | 37.4 | 42.5 | us | at most 50 | sign-off run, extracted leaves |
-| Delay | VSTOR falling at 10 V/ms from 1.8 V | 26.2 | 34.6 | 39.2 | us | | `make delay-sweep` on commit 2753657, extracted core |
 | Delay | VSTOR falling at 100 V/s from 1.8 V | 48.1 | 56.9 | 63.3 | us | | `make delay-sweep` on commit 2753657, extracted core |
 | Deglitch time, `uv` rising to `uvd` rising | 1 V/ms ramp, each edge at half VDD | 128.1 | 139.5 | 169.2 | us | 80 to 200 | sign-off run, extracted leaves |
 | Deglitch time, `uv` falling to `uvd` falling | 1 V/ms ramp, each edge at half VDD | 166.8 | 183.4 | 187.0 | us | 80 to 200 | sign-off run, extracted leaves |
 | VDD current | VSTOR 1.8 V | 30.0 | 34.3 | 192.8 | nA | | sign-off run, extracted leaves |
 | VDD current | largest of VSTOR 1.8, 1.30, 1.15, 0.8, 0.4 and 0 V | 79.6 | 82.1 | 199.3 | nA | at most 120 at tt | sign-off run, extracted leaves |
 | Divider current | VSTOR 1.8 V, `uv` low | 34.8 | 40.0 | 47.1 | nA | at most 60 | sign-off run, extracted divider |
-| Power-up hold | VSTOR 1.8 V, VDD passing 0.5 V to `uv` falling | 9.7 | 172 | 578 | us | | sign-off run, extracted leaves |
+| Power-up hold | VSTOR 1.8 V, `vref` and the `ibias` sink up before VDD rises, VDD passing 0.5 V to `uv` falling | 9.7 | 172 | 578 | us | | sign-off run, extracted leaves |
 | Lowest VDD from which `uv` is valid | highest VDD at which `uv` read a good rail in the 13 startup runs | 0.005 | 0.266 | 0.395 | V | | sign-off run, extracted leaves |
 | `ibias` pin voltage | 5 nA, monitor at its trip | 0.148 | 0.354 | 0.589 | V | at least 0.1 | sign-off run (headroom bench), extracted leaves |
 | `vref` pin current, out of the pin | VSTOR held from 1.8 to 0 V | -1.5 | 14.6 | 2463 | pA | | sign-off run (current bench records), extracted leaves |
@@ -99,7 +98,7 @@ The curves are the behavioural model, fitted at each corner, on ramps from 1.8 V
 | 1 V/ms | 38.1 us | 37.8 us | 42.8 us | 42.6 us | 32.7 us | 32.7 us |
 | 10 V/ms | 34.6 us | 38.8 us | 39.2 us | 44.8 us | 26.2 us | 32.7 us |
 
-At 1 V/ms the model is within 1% of the transistors at every corner. At 10 V/ms it answers 12 to 25% late, which puts it on the cautious side of the transistors, and the ff point is outside the 20% that the sweep table flags. Below 1 V/ms the transistors' delay grows, because `pre` then passes the gain-stage threshold slowly enough for the gate-drain capacitance of M11 to hold it, while the model keeps a near-fixed lag and reads about a third low at 100 V/s. In VSTOR terms that error is under 2 mV. The design note "Pole of the behavioural model" records why one pole cannot follow both ends.
+At 1 V/ms the model is within 1% of the transistors at every corner. At 10 V/ms it answered 12 to 25% late on that circuit. At 10 V/ms the current circuit is slower than these transistor figures at ss, and the model is not on the cautious side there. Below 1 V/ms the transistors' delay grows, because `pre` then passes the gain-stage threshold slowly enough for the gate-drain capacitance of M11 to hold it, while the model keeps a near-fixed lag and reads about a third low at 100 V/s. In VSTOR terms that error is under 2 mV. The design note "Pole of the behavioural model" records why one pole cannot follow both ends.
 
 ## Supply and divider current
 
@@ -138,9 +137,9 @@ The VSTOR in this table is the DC ramp at the edge, without the ripple. With 30 
 
 ## Start-up and power-up
 
-Until the preamplifier has settled after power-up, the gain stage would report a good rail whatever VSTOR is. The power-up hold `fw_hold` therefore keeps `uv` and `uvd` high. Its timer is held at ground until a replica of the comparator's tightest headroom branch, fed from `vb`, carries 22% of its current. Only then does it count, so no VDD ramp, however slow, releases the hold before the comparator works. While the hold is on, Mh clamps the gain-stage output low, and Mu and Muf pull `uv` and `uvd` up with VDD from the first microsecond of a ramp. When VDD drops out, the timer discharges into `vdd` and the hold is re-armed. The design note "Power-up hold keyed to VDD" gives the circuit and the cases that sized it.
+Until the preamplifier has settled after power-up, the gain stage would report a good rail whatever VSTOR is. The power-up hold `fw_hold` therefore keeps `uv` and `uvd` high. Its timer is held at ground until a replica of the comparator's tightest headroom branch, fed from `vb`, carries 22% of its current. Only then does it count, so no VDD ramp, however slow, releases the hold before the comparator's branches conduct. The hold does not wait for `vref`. Bring `vref` to 0.4 V before the hold lets go, or ignore `uv` until it is. While the hold is on, Mh clamps the gain-stage output low, and Mu and Muf pull `uv` and `uvd` up with VDD from the first microsecond of a ramp. A dropout re-arms the hold when VDD falls over 200 us, as in the startup bench. A dropout of a few microseconds with a fast fall fails at ss, 0 C, 0.54 V: the hold is not re-armed, and `uv` reads a good rail below the trip for a short time after VDD returns. The design note "Power-up hold keyed to VDD" gives the circuit and the cases that sized it.
 
-The startup bench runs 13 cases at every corner: power-ups in 1 us at VSTOR 1.8, 1.15 and 0 V; dropouts of 1 us, 50 us and 1 ms; power-ups 0.1 ms and 0.4 ms after VDD went off; VDD ramps of 100 us at VSTOR 1.10 V and 1.19 V, of 1 ms at 1.10 V, and of 10 ms at 1.19 V and 1.35 V. In none of them does `uv` or `uvd` read a good rail below the trip once VDD has passed 0.5 V. On the slow ramps and long dropouts the limit is 0.45 V at VSTOR 1.10 V and 0.535 V at VSTOR 1.19 V, which is below the trip at every corner. With VSTOR at 1.8 V and at 1.35 V, both outputs end low.
+The startup bench runs 13 cases at every corner: power-ups in 1 us at VSTOR 1.8, 1.15 and 0 V; dropouts of 1 us, 50 us and 1 ms, each with VDD falling over 200 us; power-ups 0.1 ms and 0.4 ms after VDD fell over 200 us and went off; VDD ramps of 100 us at VSTOR 1.10 V and 1.19 V, of 1 ms at 1.10 V, and of 10 ms at 1.19 V and 1.35 V. In none of them does `uv` or `uvd` read a good rail below the trip once VDD has passed 0.5 V. On the slow ramps and long dropouts the limit is 0.45 V at VSTOR 1.10 V and 0.535 V at VSTOR 1.19 V, which is below the trip at every corner. With VSTOR at 1.8 V and at 1.35 V, both outputs end low.
 
 | Corner | Start-up time, VDD passing 0.5 V to `uv` falling, VSTOR 1.8 V | Lowest VDD from which `uv` is valid | Run and netlist |
 |---|---|---|---|
@@ -153,13 +152,15 @@ The startup bench runs 13 cases at every corner: power-ups in 1 us at VSTOR 1.8,
 | fs, 70 C, 0.66 V | 5 us | 0 V | same |
 | sf, 70 C, 0.66 V | 179 us | 0.35 V | same |
 
-The lowest valid VDD is the highest VDD at which `uv` read a good rail in any of the 13 runs, where it was due high. Above it, `uv` is right in every run. Your system therefore sees `uv` and `uvd` asserted for up to 578 us after every power-up, whatever VSTOR is.
+These times hold with `vref` and the `ibias` sink up before VDD rises. From a discharged circuit the hold lasts longer, and at ss, 0 C, 0.54 V it outlasts 578 us. Every bench starts from its operating point with VDD at 0 V and `vref` and the `ibias` sink already up, and its 1 ms before the stimulus is for that start.
+
+The lowest valid VDD is the highest VDD at which `uv` read a good rail in any of the 13 runs, where it was due high. Above it, `uv` is right in every run. Your system therefore sees `uv` and `uvd` asserted for the hold time after every power-up, whatever VSTOR is.
 
 At sf, 0 C, 0.54 V, which is not a corner of the specification, the run stops on its state check: `ibias` sits below the 0.1 V that the benches require. That is the bias pin's headroom, not the hold, and the hold's outputs were not judged there. The hold works down to VDD 0.54 V.
 
 ## Deglitched output uvd
 
-`uvd` follows `uv` only once `uv` has held its new level for the deglitch time. Use it for load enables: a load step or a radio burst that pulls VSTOR below the trip for tens of microseconds moves `uv` but not `uvd`, so the load is not cycled. `uv` keeps its own delay, for the fast path.
+`uvd` follows `uv` only once `uv` has been at its new level for the deglitch time, net of the time it was back at the old one: the timer charges `dg` while `uv` is high and discharges it while `uv` is low, at nearly equal currents. Use it for load enables. A single dip shorter than the deglitch time leaves `uvd` alone, but a train of short dips in which `uv` is high more than it is low moves `uvd` as one long dip does. `uv` keeps its own delay, for the fast path.
 
 `fw_deglitch` integrates on `dg`, a 13.1 um square MIM capacitor with its bottom plate on `vss`. While `uv` is high, a stack of four exact copies of the bias devices M0s and M0 charges `dg`. While it is low, an NMOS mirror fed by a second such stack discharges it. A Schmitt trigger whose levels NMOS devices set, with a third copy stack as its load, reads `dg` and drives `uvd` through an inverter. The copies' bodies are on `vref`, as M0's is, so the current does not move with VDD. During the hold, Mf forces the trigger, a preset lifts `dg` to VDD, and the core's Muf drives `uvd` high.
 
@@ -174,7 +175,7 @@ At sf, 0 C, 0.54 V, which is not a corner of the specification, the run stops on
 
 A 40 us dip from 1.30 V to 1.10 V gives no `uvd` edge at any corner, and a 1 ms dip gives exactly one rising and one falling edge. With 20 mV p-p of square ripple on VDD or 30 mV p-p on VSTOR, at 10 kHz, 100 kHz or 1 MHz, `uvd` makes one edge per 10 V/s crossing, as `uv` does (sign-off run, extracted leaves).
 
-The deglitch time under mismatch is wider than the table. Over 30 fixed-seed samples a corner in the function bench (sign-off run, extracted leaves), the rising time spans 130.6 to 156.1 us at tt, 153.7 to 183.4 us at ss and 116.2 to 142.4 us at ff, with a sigma of 7 to 9 us. The falling time spans 133.5 to 229.2 us at tt, 117.8 to 212.8 us at ss and 142.9 to 224.4 us at ff, with a sigma of 21 to 25 us. It exceeds 200 us in 8, 2 and 9 samples. The specification's rows are at the corners without mismatch, and no row judges the spread. If your load enable needs the falling time within 200 us on every part, allow for 230 us.
+The deglitch time under mismatch is wider than the table. Over 30 fixed-seed samples a corner in the function bench (sign-off run, extracted leaves), the rising time spans 130.6 to 156.1 us at tt, 153.7 to 183.4 us at ss and 116.2 to 142.4 us at ff, with a sigma of 7 to 9 us. The falling time spans 133.5 to 229.2 us at tt, 117.8 to 212.8 us at ss and 142.9 to 224.4 us at ff, with a sigma of 21 to 25 us. It exceeds 200 us in 8, 2 and 9 samples. The specification's rows are at the corners without mismatch, and no row judges the spread. If your load enable needs the falling time within 200 us on every part, allow for 230 us at the three corners, and more at VDD 0.66 V with ss transistors.
 
 ## What ibias and vref must provide
 
@@ -182,7 +183,7 @@ The deglitch time under mismatch is wider than the table. Over 30 fixed-seed sam
 
 `ibias` is the gate and drain of the diode-connected bias PMOS M0, so you must sink 5 nA out of the pin. Your sink must keep its current with the pin as low as 0.148 V, the pin voltage at ss, 0 C and 0.54 V (headroom bench, sign-off run, extracted core). The pin sits at 0.354 V at tt and 0.589 V at ff. Every bench withholds its figures when the pin is below 0.1 V in a settled phase. The pin carries about 4,700 um2 of gate, counted from the circuit files: 2,190 um2 in the core and 2,506 um2 in the deglitch timer's copy stacks. Before the timer joined, with 2,172 um2, it settled within 2 mV in 0.20 ms at ss after power-up (design note "Delay margin for the drawn core", schematic). That settling was not run again with the timer.
 
-At tt the trip stays within 1.1976 to 1.2008 V and the hysteresis within 47.6 to 50.1 mV from 2 to 20 nA. The delay sets the lower end of the range and the VDD current the upper end.
+On the circuit before the hold and the deglitch timer, at tt the trip stayed within 1.1976 to 1.2008 V and the hysteresis within 47.6 to 50.1 mV from 2 to 20 nA. The delay sets the lower end of the range and the VDD current the upper end.
 
 | ibias | Falling trip | Hysteresis | Delay | VDD current at VSTOR 0 V | `ibias` pin |
 |---|---|---|---|---|---|
@@ -193,11 +194,11 @@ At tt the trip stays within 1.1976 to 1.2008 V and the hysteresis within 47.6 to
 | 7 nA | 1.1995 V | 48.3 mV | 32.0 us | 109.4 nA | 0.340 V |
 | 10 nA | 1.1990 V | 47.9 mV | 27.5 us | 155.7 nA | 0.324 V |
 
-The figures come from the trip, delay, current and headroom benches at tt_27C_0v60 with `--at ibias=...` (`signoff sim signoff/frost_warden.toml`, extracted core), run before the replica hold and the deglitch timer joined the monitor and not run again, and the 5 nA row from the sign-off run of that time. At tt the delay and VDD current rows hold from 3 to 7 nA. The ss and ff corners were not run at other currents. The delay at ss is already 42.5 us at 5 nA (sign-off run, extracted leaves), so the lower end there is expected above 3 nA.
+The figures come from the trip, delay, current and headroom benches at tt_27C_0v60 with `--at ibias=...` (`signoff sim signoff/frost_warden.toml`, extracted core), run before the replica hold and the deglitch timer joined the monitor and not run again, and the 5 nA row from the sign-off run of that time. The table is that earlier circuit's. On the current circuit the delay row fails at 3 nA at tt. The ss and ff corners were not run at other currents. The delay at ss is already 42.5 us at 5 nA (sign-off run, extracted leaves), so the lower end there is expected higher than at tt.
 
 ### vref
 
-`vref` sets the trip, at three times its value. It biases the wells of M0 and M12 directly and the wells of M2 through Rcomp (12 units, about 10 MOhm at tt). With VSTOR held from 1.8 to 0 V, the pin current stays within 15 pA at tt and ss, and at ff, 70 C up to 2.46 nA flows out of the pin into your reference (current bench records of the sign-off run, extracted leaves). Most of it is the source junctions of the deglitch timer's twelve M0 copies, which sit near VDD in wells on `vref`. The capacitance at the pin is 1.90 to 1.92 pF at 1 kHz and 0.71 to 0.75 pF at 1 MHz, where Rcomp hides most of the M2 wells (`signoff sim benches/blocks/blocks.toml vref_load` at the three corners, schematic, VSTOR 1.8 V). That deck does not hold the deglitch timer, whose twelve M0 copies add their wells to the pin, and it was not extended to it. The drawn core adds about 0.11 pF of wiring to `vref`, counted from its extracted netlist and not included in that deck.
+`vref` sets the trip, at three times its value. The hold does not wait for `vref`. Bring `vref` to 0.4 V before the hold lets go, or ignore `uv` until it is. It biases the wells of M0 and M12 directly and the wells of M2 through Rcomp (12 units, about 10 MOhm at tt). With VSTOR held from 1.8 to 0 V, the pin current stays within 15 pA at tt and ss, and at ff, 70 C up to 2.46 nA flows out of the pin into your reference (current bench records of the sign-off run, extracted leaves). Most of it is the source junctions of the deglitch timer's twelve M0 copies, which sit near VDD in wells on `vref`. The capacitance at the pin is 1.90 to 1.92 pF at 1 kHz and 0.71 to 0.75 pF at 1 MHz, where Rcomp hides most of the M2 wells (`signoff sim benches/blocks/blocks.toml vref_load` at the three corners, schematic, VSTOR 1.8 V). That deck does not hold the deglitch timer, whose twelve M0 copies add their wells to the pin, and it was not extended to it. The drawn core adds about 0.11 pF of wiring to `vref`, counted from its extracted netlist and not included in that deck.
 
 Every figure of this datasheet was taken with `vref` through 100 kOhm. By calculation from the pin current, that impedance drops 0.25 mV at ff, which moves the falling trip by 0.74 mV and is included in the figures. If your reference has a source impedance R, the falling trip moves by about three times R times the pin current, which is 7.4 mV for each MOhm at ff. A source impedance of 100 kOhm or less therefore reproduces the figures above.
 
