@@ -102,7 +102,7 @@ The figures below come from runs outside CI and gate nothing.
 | `make delay-sweep` on commit 2753657, before the hold and the deglitch timer, model delay at 1 V/ms against the transistors | within 1% at every corner | model and extracted core |
 | `make delay-sweep` on commit 2753657, model delay at 100 V/s against the transistors | about a third short | model and extracted core |
 
-At 10 V/ms the current circuit is slower at ss than the transistors were in that sweep, and the model is not on the cautious side there. The sweep was not run again on the current circuit, and its 10 V/ms transistor figures are withdrawn.
+The sweep was not run again on the current circuit, and its 10 V/ms transistor figures are withdrawn; the datasheet's section "Delay against ramp rate" says why.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the divider current is simulated without it. Counted by hand from the kit's coefficients, the worst divider current is 53.2 nA (low resistors, 70 C, `uv` high), which is still under the 60 nA limit.
 

@@ -98,7 +98,7 @@ The curves are the behavioural model, fitted at each corner, on ramps from 1.8 V
 | 1 V/ms | 38.1 us | 37.8 us | 42.8 us | 42.6 us | 32.7 us | 32.7 us |
 | 10 V/ms | 34.6 us | 38.8 us | 39.2 us | 44.8 us | 26.2 us | 32.7 us |
 
-At 1 V/ms the model is within 1% of the transistors at every corner. At 10 V/ms it answered 12 to 25% late on that circuit. At 10 V/ms the current circuit is slower than these transistor figures at ss, and the model is not on the cautious side there. Below 1 V/ms the transistors' delay grows, because `pre` then passes the gain-stage threshold slowly enough for the gate-drain capacitance of M11 to hold it, while the model keeps a near-fixed lag and reads about a third low at 100 V/s. In VSTOR terms that error is under 2 mV. The design note "Pole of the behavioural model" records why one pole cannot follow both ends.
+At 1 V/ms the model is within 1% of the transistors at every corner. At 10 V/ms it answered 12 to 25% late on that circuit, but the current circuit is slower than these transistor figures at ss, and the model is not on the cautious side there. Below 1 V/ms the transistors' delay grows, because `pre` then passes the gain-stage threshold slowly enough for the gate-drain capacitance of M11 to hold it, while the model keeps a near-fixed lag and reads about a third low at 100 V/s. In VSTOR terms that error is under 2 mV. The design note "Pole of the behavioural model" records why one pole cannot follow both ends.
 
 ## Supply and divider current
 
@@ -160,7 +160,7 @@ At sf, 0 C, 0.54 V, which is not a corner of the specification, the run stops on
 
 ## Deglitched output uvd
 
-`uvd` follows `uv` only once `uv` has been at its new level for the deglitch time, net of the time it was back at the old one: the timer charges `dg` while `uv` is high and discharges it while `uv` is low, at nearly equal currents. Use it for load enables. A single dip shorter than the deglitch time leaves `uvd` alone, but a train of short dips in which `uv` is high more than it is low moves `uvd` as one long dip does. `uv` keeps its own delay, for the fast path.
+`uvd` follows `uv` only once `uv` has been at its new level for the deglitch time, net of the time it was back at the old one. Use it for load enables. A single dip shorter than the deglitch time leaves `uvd` alone, but a train of short dips in which `uv` is high more than it is low moves `uvd` as one long dip does. `uv` keeps its own delay, for the fast path.
 
 `fw_deglitch` integrates on `dg`, a 13.1 um square MIM capacitor with its bottom plate on `vss`. While `uv` is high, a stack of four exact copies of the bias devices M0s and M0 charges `dg`. While it is low, an NMOS mirror fed by a second such stack discharges it. A Schmitt trigger whose levels NMOS devices set, with a third copy stack as its load, reads `dg` and drives `uvd` through an inverter. The copies' bodies are on `vref`, as M0's is, so the current does not move with VDD. During the hold, Mf forces the trigger, a preset lifts `dg` to VDD, and the core's Muf drives `uvd` high.
 

@@ -20,7 +20,7 @@ In attempts 1 and 2 each delay is taken from its own 10 V/s trip, in attempt 3 f
 
 ## Fix
 
-The model keeps attempt 3. On the circuit of that time, before the hold and the deglitch timer, its delay was within 1% of the transistors at 1 V/ms and 12 to 25% long at 10 V/ms. The current circuit is slower at 10 V/ms at ss, where the model is not on the cautious side. Below 1 V/ms the transistors' delay grows (57 us at 100 V/s at tt), because `pre` then passes the threshold slowly enough for the M11 gate-drain capacitance to hold it, while the model stays near 38 us. At 100 V/s that is 2 mV of VSTOR.
+The model keeps attempt 3. On the circuit of that time, before the hold and the deglitch timer, its delay was within 1% of the transistors at 1 V/ms and 12 to 25% long at 10 V/ms; the datasheet's section "Delay against ramp rate" gives how the current circuit differs. Below 1 V/ms the transistors' delay grows (57 us at 100 V/s at tt), because `pre` then passes the threshold slowly enough for the M11 gate-drain capacitance to hold it, while the model stays near 38 us. At 100 V/s that is 2 mV of VSTOR.
 
 ## Runs
 
